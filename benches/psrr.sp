@@ -1,0 +1,25 @@
+gainmatch psrr: supply rejection through the supply's source resistance
+.include $ROOT/circuits/gm_loop.spice
+.include $ROOT/circuits/gm_top.spice
+.include $ROOT/benches/supervisor_input.spice
+
+vsupply supply 0 dc {vdd} ac 1
+rsupply supply vdd 100
+xdut vdd 0 vref gm_top
+xinput vref 0 supervisor_input
+
+.control
+op
+let dv_r1 = v(xdut.xloop.xcore.vr1) - v(xdut.xloop.xcore.e2)
+if abs(v(vref) - 0.6) < 0.018 & dv_r1 > 0.05
+  ac dec 20 10 1meg
+  let rejection = -db(v(vref))
+  meas ac psrr_100hz_db find rejection at=100
+  meas ac psrr_100khz_db find rejection at=100k
+  echo "psrr_100hz_db = $&psrr_100hz_db"
+  echo "psrr_100khz_db = $&psrr_100khz_db"
+else
+  echo "psrr: not running"
+end
+.endc
+.end

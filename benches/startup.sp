@@ -1,0 +1,26 @@
+gainmatch startup: vref after a 10 us supply ramp
+.include $ROOT/circuits/gm_loop.spice
+.include $ROOT/circuits/gm_top.spice
+.include $ROOT/benches/supervisor_input.spice
+
+vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+rsupply supply vdd 100
+xdut vdd 0 vref gm_top
+xinput vref 0 supervisor_input
+
+.control
+op
+let dv_r1 = v(xdut.xloop.xcore.vr1) - v(xdut.xloop.xcore.e2)
+if abs(v(vref) - 0.6) < 0.018 & dv_r1 > 0.05
+  let vref_op_mv = 1e3 * v(vref)
+  echo "vref_op_mv = $&vref_op_mv"
+end
+
+tran 0.25u 800u
+wrdata startup.dat v(vref)
+let vdiv_error = v(xdut.xloop.vdiv) - v(xdut.xloop.ve1) / 2
+meas tran vdiv_error_500us find vdiv_error at=500u
+let vdiv_error_mv = 1e3 * vdiv_error_500us
+echo "vdiv_error_mv = $&vdiv_error_mv"
+.endc
+.end

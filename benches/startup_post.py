@@ -1,0 +1,24 @@
+import os
+import sys
+from pathlib import Path
+
+# signoff starts posts as scripts from the project root, so the package is not on the path
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from gainmatch.measure import MeasurementError, read_log_value, read_wrdata, settling_time
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    final = read_log_value(Path(folder) / "run.log", "vref_op_mv") * 1e-3
+    time, (vref,) = read_wrdata(Path(folder) / "startup.dat", vectors=1)
+    print(f"settle_us = {settling_time(time, vref, final) * 1e6:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"startup_post: {error}")

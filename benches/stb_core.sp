@@ -1,0 +1,41 @@
+gainmatch stb_core: loop gain of the error amplifier loop, broken at vg
+.include $ROOT/circuits/gm_loop.spice
+.include $ROOT/benches/supervisor_input.spice
+
+vsupply supply 0 dc {vdd}
+rsupply supply vdd 100
+xdut vdd 0 vref vg_drive vg_load vg2 vg2 gm_loop
+xinput vref 0 supervisor_input
+
+* voltage and current injection at the break
+vprobe vg_load vg_drive dc 0 ac 1
+iprobe 0 vg_load dc 0 ac 0
+
+.control
+op
+let dv_r1 = v(xdut.xcore.vr1) - v(xdut.xcore.e2)
+if abs(v(vref) - 0.6) < 0.018 & dv_r1 > 0.05
+  ac dec 20 1 100meg
+  let voltage_ratio = -v(vg_drive) / v(vg_load)
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 20 1 100meg
+  let current_ratio = -i(vprobe) / (i(vprobe) - 1)
+
+  * general double-injection formula
+  let loop = (ac1.voltage_ratio * current_ratio - 1) / (ac1.voltage_ratio + current_ratio + 2)
+  let loop_db = db(loop)
+  let loop_phase = 180 / pi * cph(loop)
+  meas ac dc_gain_db find loop_db at=1
+  meas ac unity_hz when loop_db=0 fall=1
+  meas ac phase_at_unity find loop_phase at=unity_hz
+  let pm_deg = 180 + phase_at_unity
+  echo "pm_deg = $&pm_deg"
+  echo "loop_gain_db = $&dc_gain_db"
+  let unity_khz = unity_hz / 1e3
+  echo "unity_khz = $&unity_khz"
+else
+  echo "stb_core: not running"
+end
+.endc
+.end

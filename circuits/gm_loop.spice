@@ -1,0 +1,13 @@
+* gm_loop: the reference with both loop nets split for the stability benches
+.subckt gm_loop vdd vss vref vg_drive vg_load vg2_drive vg2_load
+
+* ptat loop
+xcore vdd vss vg_load ve1 vr1 vref gm_core
+xerr vdd vss vr1 ve1 vg_drive vg_load gm_ota_err
+xstart vdd vss vg_load gm_startup
+
+* ctat leg
+xdiv ve1 vss vdiv gm_divider
+xvbe vdd vss vr2 vdiv vg2_drive vg_load gm_ota_vbe
+xout vdd vss vg2_load vr2 vref gm_outmirror
+.ends gm_loop

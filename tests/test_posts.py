@@ -1,0 +1,154 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+TC_POST = "benches/tc_post.py"
+STARTUP_POST = "benches/startup_post.py"
+
+
+def run_post(script, folder):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run(
+        [sys.executable, script], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60
+    )
+
+
+def write_wrdata(path, x, y):
+    path.write_text("".join(f" {a:.8e}  {b:.8e} \n" for a, b in zip(x, y)))
+
+
+def figure(result, name):
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"{name} = ")
+    return float(lines[0].split("=")[1])
+
+
+def assert_refused(result, reason):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert reason in result.stderr
+
+
+# tc post
+
+@pytest.mark.parametrize("slope_ppm", [50.0, -50.0])
+def test_tc_post_line(tmp_path, slope_ppm):
+    temperatures = np.arange(0.0, 70.1, 5.0)
+    write_wrdata(tmp_path / "tc.dat", temperatures, 0.6 * (1 + slope_ppm * 1e-6 * (temperatures - 35.0)))
+    assert figure(run_post(TC_POST, tmp_path), "tc_ppm") == pytest.approx(50.0, rel=1e-3)
+
+
+def test_tc_post_extremes(tmp_path):
+    shutil.copy(CASES / "tc_three_points.txt", tmp_path / "tc.dat")
+    assert figure(run_post(TC_POST, tmp_path), "tc_ppm") == pytest.approx(142.62, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(0.0, 60.0), (10.0, 70.0), (-40.0, 125.0)])
+def test_tc_post_wrong_sweep(tmp_path, start, stop):
+    temperatures = np.linspace(start, stop, 8)
+    write_wrdata(tmp_path / "tc.dat", temperatures, np.full(8, 0.6))
+    assert_refused(run_post(TC_POST, tmp_path), "sweep runs from")
+
+
+@pytest.mark.parametrize(
+    "case, reason",
+    [
+        (None, "no such file"),
+        ("empty.txt", "empty"),
+        ("garbled.txt", "not numeric"),
+        ("ragged.txt", "columns"),
+        ("two_vectors.txt", "2 vectors"),
+    ],
+)
+def test_tc_post_bad_input(tmp_path, case, reason):
+    if case:
+        shutil.copy(CASES / case, tmp_path / "tc.dat")
+    assert_refused(run_post(TC_POST, tmp_path), reason)
+
+
+def test_tc_post_without_folder():
+    assert_refused(run_post(TC_POST, None), "SIGNOFF_DIR")
+
+
+# startup post
+
+def write_startup(folder, vref, final_mv=600.0, time_step=1e-6):
+    time = np.arange(vref.size) * time_step
+    write_wrdata(folder / "startup.dat", time, vref)
+    if final_mv is not None:
+        (folder / "run.log").write_text(f"Circuit: startup bench\nvref_op_mv = {final_mv}\n")
+
+
+def test_startup_post_exponential(tmp_path):
+    time = np.arange(1001) * 1e-6
+    write_startup(tmp_path, 0.6 * (1 - np.exp(-time / 50e-6)))
+    assert figure(run_post(STARTUP_POST, tmp_path), "settle_us") == pytest.approx(230.26, abs=1.0)
+
+
+def test_startup_post_overshoot(tmp_path):
+    time = np.arange(1001) * 1e-6
+    write_startup(tmp_path, 0.6 * (1 + np.exp(-time / 100e-6)))
+    assert figure(run_post(STARTUP_POST, tmp_path), "settle_us") == pytest.approx(460.52, abs=1.0)
+
+
+def test_startup_post_flat_zero(tmp_path):
+    write_startup(tmp_path, np.zeros(1001))
+    assert_refused(run_post(STARTUP_POST, tmp_path), "trace ends at")
+
+
+def test_startup_post_dead_operating_point(tmp_path):
+    write_startup(tmp_path, np.zeros(1001), final_mv=0.0)
+    assert_refused(run_post(STARTUP_POST, tmp_path), "not within 3%")
+
+
+def test_startup_post_creep(tmp_path):
+    time = np.arange(1001) * 1e-6
+    write_startup(tmp_path, (1 - np.exp(-time / 5e-6)) * (0.597 + 1e-3 * np.log((time + 1e-6) / (1e-3 + 1e-6))))
+    assert_refused(run_post(STARTUP_POST, tmp_path), "trace ends at")
+
+
+def test_startup_post_missing_final(tmp_path):
+    time = np.arange(1001) * 1e-6
+    write_startup(tmp_path, 0.6 * (1 - np.exp(-time / 50e-6)), final_mv=None)
+    shutil.copy(CASES / "run_missing.txt", tmp_path / "run.log")
+    assert_refused(run_post(STARTUP_POST, tmp_path), "no line 'vref_op_mv = number'")
+
+
+def test_startup_post_garbled_final(tmp_path):
+    time = np.arange(1001) * 1e-6
+    write_startup(tmp_path, 0.6 * (1 - np.exp(-time / 50e-6)), final_mv=None)
+    shutil.copy(CASES / "run_garbled.txt", tmp_path / "run.log")
+    assert_refused(run_post(STARTUP_POST, tmp_path), "not a number")
+
+
+def test_startup_post_missing_log(tmp_path):
+    time = np.arange(1001) * 1e-6
+    write_startup(tmp_path, 0.6 * (1 - np.exp(-time / 50e-6)), final_mv=None)
+    assert_refused(run_post(STARTUP_POST, tmp_path), "no such file")
+
+
+@pytest.mark.parametrize(
+    "case, reason",
+    [
+        (None, "no such file"),
+        ("empty.txt", "empty"),
+        ("garbled.txt", "not numeric"),
+        ("ragged.txt", "columns"),
+    ],
+)
+def test_startup_post_bad_trace(tmp_path, case, reason):
+    (tmp_path / "run.log").write_text("vref_op_mv = 600.0\n")
+    if case:
+        shutil.copy(CASES / case, tmp_path / "startup.dat")
+    assert_refused(run_post(STARTUP_POST, tmp_path), reason)
