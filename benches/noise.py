@@ -54,8 +54,8 @@ xinput vref 0 supervisor_input
 
 .control
 op
-let dv_r1 = v(xdut.xloop.xcore.vr1) - v(xdut.xloop.xcore.e2)
-if abs(v(vref) - 0.6) < 0.018 & dv_r1 > 0.05
+let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.xcore.e2)
+if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05
   noise v(vref) vsupply dec 10 100 10k
   meas noise restored find onoise_spectrum at=1k
   echo "restored_v = $&restored"

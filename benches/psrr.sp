@@ -8,10 +8,11 @@ rsupply supply vdd 100
 xdut vdd 0 vref gm_top
 xinput vref 0 supervisor_input
 
+
 .control
 op
-let dv_r1 = v(xdut.xloop.xcore.vr1) - v(xdut.xloop.xcore.e2)
-if abs(v(vref) - 0.6) < 0.018 & dv_r1 > 0.05
+let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.xcore.e2)
+if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05
   ac dec 20 10 1meg
   let rejection = -db(v(vref))
   meas ac psrr_100hz_db find rejection at=100

@@ -8,15 +8,16 @@ rsupply supply vdd 100
 xdut vdd 0 vref gm_top
 xinput vref 0 supervisor_input
 
+
 .control
 op
-let dv_r1 = v(xdut.xloop.xcore.vr1) - v(xdut.xloop.xcore.e2)
-if abs(v(vref) - 0.6) < 0.018 & dv_r1 > 0.05
+let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.xcore.e2)
+if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05
   let vref_op_mv = 1e3 * v(vref)
   echo "vref_op_mv = $&vref_op_mv"
 end
 
-tran 0.25u 800u
+tran 0.25u 800u uic
 wrdata startup.dat v(vref)
 let vdiv_error = v(xdut.xloop.vdiv) - v(xdut.xloop.ve1) / 2
 meas tran vdiv_error_500us find vdiv_error at=500u

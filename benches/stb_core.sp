@@ -7,14 +7,15 @@ rsupply supply vdd 100
 xdut vdd 0 vref vg_drive vg_load vg2 vg2 gm_loop
 xinput vref 0 supervisor_input
 
+
 * voltage and current injection at the break
 vprobe vg_load vg_drive dc 0 ac 1
 iprobe 0 vg_load dc 0 ac 0
 
 .control
 op
-let dv_r1 = v(xdut.xcore.vr1) - v(xdut.xcore.e2)
-if abs(v(vref) - 0.6) < 0.018 & dv_r1 > 0.05
+let dv_r1 = v(xdut.vr1) - v(xdut.xcore.e2)
+if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05
   ac dec 20 1 100meg
   let voltage_ratio = -v(vg_drive) / v(vg_load)
   alter vprobe acmag = 0

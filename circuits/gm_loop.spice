@@ -7,7 +7,7 @@ xerr vdd vss vr1 ve1 vg_drive vg_load gm_ota_err
 xstart vdd vss vg_load gm_startup
 
 * ctat leg
-xdiv ve1 vss vdiv gm_divider
+xdiv vdd vss ve1 vdiv gm_divider
 xvbe vdd vss vr2 vdiv vg2_drive vg_load gm_ota_vbe
 xout vdd vss vg2_load vr2 vref gm_outmirror
 .ends gm_loop
