@@ -47,7 +47,7 @@ DECK = """gainmatch noise: output spot noise with resistor noise restored
 .include {root}/benches/supervisor_input.spice
 .param noise_restore=1
 
-vsupply supply 0 dc {{vdd}}
+vsupply supply 0 dc {{vdd}} ac 1
 rsupply supply vdd 100
 xdut vdd 0 vref gm_top
 xinput vref 0 supervisor_input
@@ -57,12 +57,16 @@ op
 let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.xcore.e2)
 if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05
   noise v(vref) vsupply dec 10 100 10k
-  meas noise restored find onoise_spectrum at=1k
+  setplot noise1
+  let restored = onoise_spectrum[10]
+  let at_hz = frequency[10]
   echo "restored_v = $&restored"
+  echo "restored_hz = $&at_hz"
   alterparam noise_restore=0
   reset
   noise v(vref) vsupply dec 10 100 10k
-  meas noise kit_only find onoise_spectrum at=1k
+  setplot noise3
+  let kit_only = onoise_spectrum[10]
   echo "kit_only_v = $&kit_only"
 else
   echo "noise: not running"
@@ -88,6 +92,7 @@ def main():
     (run / "restored.spice").write_text(netlist)
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=run / "restored.spice", root=root)
     (run / "noise.sp").write_text(deck)
+    (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
     result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=run, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -95,6 +100,8 @@ def main():
     if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
         raise RuntimeError("ngspice failed, see noise.log")
 
+    if abs(logged_value(log, "restored_hz") - 1e3) > 1:
+        raise RuntimeError("the noise grid does not hold 1 kHz")
     restored = logged_value(log, "restored_v")
     kit_only = logged_value(log, "kit_only_v")
     print(f"noise_1k_uv = {restored * 1e6:.4g}")
