@@ -1,9 +1,13 @@
 CONFIG := signoff/gainmatch.toml
 CORNER ?= tt
+BENCH ?= op
 
-.PHONY: test pytest signoff op bench pending clean
+.PHONY: setup test pytest signoff op bench clean
 
-test: pytest signoff
+setup:
+	python3 -m pip install -q -r requirements.txt
+
+test: setup pytest signoff
 
 pytest:
 	python3 -m pytest -q
@@ -13,8 +17,8 @@ signoff:
 	@echo "== signoff/pending =="; grep -v '^\s*\(#\|$$\)' signoff/pending || true
 	signoff run $(CONFIG)
 
-op:
-	signoff sim $(CONFIG) op --corner $(CORNER)
+op: setup
+	signoff sim $(CONFIG) op --corner tt --samples 0
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -20,7 +20,7 @@ if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05
   echo "psrr_100hz_db = $&psrr_100hz_db"
   echo "psrr_100khz_db = $&psrr_100khz_db"
 else
-  echo "psrr: not running"
+  echo "psrr: not running: vref $&v(vref) V, dv(r1) $&dv_r1 V"
 end
 .endc
 .end

@@ -36,7 +36,7 @@ if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05
   let unity_khz = unity_hz / 1e3
   echo "unity_khz = $&unity_khz"
 else
-  echo "stb_core: not running"
+  echo "stb_core: not running: vref $&v(vref) V, dv(r1) $&dv_r1 V"
 end
 .endc
 .end

@@ -12,6 +12,9 @@ xinput vref 0 supervisor_input
 vprobe vg2_load vg2_drive dc 0 ac 1
 iprobe 0 vg2_load dc 0 ac 0
 
+* the split loop's .op can land on a false point with vg2 near vdd, so it starts near its own
+.nodeset v(vg2_drive)={vdd - 1.1} v(vg2_load)={vdd - 1.1}
+
 .control
 op
 let dv_r1 = v(xdut.vr1) - v(xdut.xcore.e2)
@@ -36,7 +39,7 @@ if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05
   let unity_khz = unity_hz / 1e3
   echo "unity_khz = $&unity_khz"
 else
-  echo "stb_vbe: not running"
+  echo "stb_vbe: not running: vref $&v(vref) V, dv(r1) $&dv_r1 V"
 end
 .endc
 .end

@@ -1,4 +1,5 @@
 .subckt gm_core vdd vss vg ve1 vr1 iptat
+* equal-segment resistor strings and the q2 array typed out by circuits/strings.py
 
 * mirror units: w/l 20 keeps vg high enough for the error pair at 1.62 V, and
 * ten 200 kOhm segments drop 0.2 V at 100 nA to divide the threshold mismatch

@@ -1,4 +1,5 @@
 .subckt gm_divider vdd vss ve1 vdiv
+* equal-segment resistor strings typed out by circuits/strings.py
 
 * upper diode, well on ve1
 * eight 3.2 x 20 pieces, 512 um2 for matching and about 2 na at fast 70 c

@@ -1,4 +1,5 @@
 .subckt gm_ota_err vdd vss inp inn out vg
+* equal-segment resistor strings typed out by circuits/strings.py
 
 * input pair, w*l 200 um2 each for offset, w/l 0.5 to keep the tail above 0.1 V when hot
 xmi1 d1 inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -1,4 +1,5 @@
 .subckt gm_ota_vbe vdd vss inp inn out vg
+* equal-segment resistor strings typed out by circuits/strings.py
 
 * bias leg from vg
 * project unit on 2 meg of ten segments, about 96 na

@@ -1,4 +1,5 @@
 .subckt gm_outmirror vdd vss vg2 vr2 vref
+* equal-segment resistor strings typed out by circuits/strings.py
 
 * m4 into r2
 * degenerated unit, 60/3 on 1.6 meg of eight segments for 0.2 v at 125 na

@@ -1,4 +1,5 @@
 .subckt gm_startup vdd vss vg
+* equal-segment resistor strings typed out by circuits/strings.py
 
 * sense unit, same pfet and 2 MOhm degeneration as the core's mirror units
 xms sense vg ms_s vdd sky130_fd_pr__pfet_01v8 w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58

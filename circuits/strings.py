@@ -1,0 +1,39 @@
+"""Types out the repeated lines of the hand-written cells.
+
+    python3 circuits/strings.py string INSTANCE NODE TOP BOTTOM COUNT [LENGTH]
+    python3 circuits/strings.py array INSTANCE COLLECTOR BASE EMITTER COUNT
+"""
+
+import sys
+
+SEGMENT = "sky130_fd_pr__res_xhigh_po_1p41"
+PNP = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
+
+
+def resistor_string(instance, node, top, bottom, count, length="135"):
+    nodes = [top] + [f"{node}{index}" for index in range(1, count)] + [bottom]
+    return [
+        f"{instance}{index} {nodes[index - 1]} {nodes[index]} vss {SEGMENT} l={length}"
+        for index in range(1, count + 1)
+    ]
+
+
+def pnp_array(instance, collector, base, emitter, count):
+    return [f"{instance}{index} {collector} {base} {emitter} {PNP}" for index in range(1, count + 1)]
+
+
+def main(arguments):
+    kind, *rest = arguments
+    if kind == "string":
+        instance, node, top, bottom, count, *length = rest
+        lines = resistor_string(instance, node, top, bottom, int(count), *length)
+    elif kind == "array":
+        instance, collector, base, emitter, count = rest
+        lines = pnp_array(instance, collector, base, emitter, int(count))
+    else:
+        raise SystemExit(f"unknown kind {kind}")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,78 @@
+# gainmatch-reference
+
+gainmatch-reference is an untrimmed 0.6 V bandgap reference hard block on SKY130 (sky130A)
+for the always-on supervisor and sleep-mode rail of a power-management chip. It draws about
+1.1 uA from a 1.62 to 1.98 V supply and works from 0 to 70 C.
+
+It is a current-mode (Banba) reference whose core makes only the PTAT current, after the
+variability-aware design of F. Cucchi, S. Di Pascoli and G. Iannaccone, "Variability-aware
+Design of a Bandgap Voltage Reference with 0.18% Standard Deviation and 68 nW Power
+Consumption" (Sections II to IV). Its spread is held without trim by sizing. An emitter ratio
+of 24 makes the PTAT drop (115 mV) large against the error amplifier's offset, and every pfet
+mirror carries 0.2 V of res_xhigh_po source degeneration, which divides its threshold
+mismatch. A second amplifier forces half of VEB1, taken from two lvt pfet diodes in series,
+onto R2. Both currents sum into R3:
+
+    Vref = R3 * (I3 + I5) = R3 * (a1 * dV / R1 + a2 * VEB1 / (2 * R2))
+
+```
+        vdd ──────────┬─────────────┬──────────────┬──────────────┐
+                      │             │              │              │
+              M1 (3)  M2 (1)   M3 (1)         M4 (1)          M5 (1)   every pfet a
+             degenerated units on vg         units on vg2              degenerated unit
+                │        │        │             │                │
+   ve1 ─────────┤   vr1 ─┤        │        vr2 ─┤                │
+    │           │    R1  │        │         R2  │                │
+   Q1 (1)       │   Q2 (24)       └──────────── │ ──────── vref ─┴── R3 ── vss
+    │           │                               │             │
+  gm_ota_err: vr1 - ve1 ──> vg        gm_ota_vbe: vr2 - vdiv ──> vg2
+  gm_divider: vdiv = ve1 / 2          gm_startup: pulls vg low at zero current
+  gm_load: 2 pF MIM on vref, and the supervisor's comparator pair
+```
+
+## Results
+
+Every figure below comes from the schematic (no cell is drawn yet), from the sign-off run
+`signoff run signoff/gainmatch.toml` on this commit. Corners are tt (1.8 V, 27 C), slow (ss,
+high R and C, 1.62 V, 0 C) and fast (ff, low R and C, 1.98 V, 70 C). The mismatch row uses 30
+fixed-seed samples at tt.
+
+RESULTS_TABLE
+
+Rows not met yet, and parts not built yet, stand in `signoff/pending`, each with its reason.
+The datasheet (doc/datasheet.rst) gives the figures at every corner.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | |
+| vref | output | 600 mV, for a 2 pF MIM and a comparator pair's gates |
+
+## Commands
+
+On a machine of the project's kind, with ngspice, Magic, Netgen and `signoff` installed:
+
+    make op      # installs the Python packages, runs the op bench at tt, prints vref_mv and idd_ua
+    make test    # installs the Python packages, runs pytest, then signoff run on signoff/gainmatch.toml
+
+`signoff` is the project's sign-off command, a tool that the project needs and does not
+contain. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that all that failed stands in `signoff/pending`. CI (.ci/run) installs
+the packages, runs `make test` and fails on SIGNOFF FAIL. CI_TIME
+
+`make bench BENCH=tc CORNER=slow` runs one bench at one corner while designing.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| circuits | one hand-written subcircuit per leaf cell, gm_loop and gm_top, and strings.py, which typed out the equal-segment resistor strings and the Q2 array in them |
+| benches | ngspice decks, their post scripts, the noise command and the supervisor's input stage |
+| gainmatch | measurement code (box temperature coefficient, sigma over mean, settling time) |
+| signoff | the configuration, the copy of the locked limits, and the pending list |
+| tests | pytest known-answer tests, their inputs in tests/cases, planted faults in tests/faults |
+| doc | datasheet, design review, design notes |
+
+Python packages are numpy, scipy, matplotlib and pytest, pinned in requirements.txt.
