@@ -22,29 +22,32 @@ guards is not built yet, the row says so, and the part stands in ``signoff/pendi
      - A divider of plain pfet_01v8 diodes at VEB1/2 carries femtoamps, so vdiv would take
        milliseconds to seconds to settle and the simulator's gmin would set its DC value.
      - blocking
-     - pfet_01v8_lvt diodes, each in its own well, with a matched MIM capacitive divider
-       beside them for start-up.
-     - startup bench (vdiv_error_mv at 500 us); op bench at the fast corner. The block bench
-       of the divider over 0 to 70 C is not run in CI.
+     - pfet_01v8_lvt diodes, each in its own well. A capacitive divider alone could not cancel
+       the VBE pair's gate charge, so a matched resistor string is switched onto vdiv by a
+       timer during start-up and then draws nothing.
+     - startup bench (vdiv_error_mv at 500 us, every corner and both temperature ends). The
+       divider current at fast and 70 C (2.2 nA) comes from a block run outside CI.
    * - DR2
      - A source follower in the output leg leaves no headroom at 1.62 V and 0 C, so the CTAT
        current collapses and Vref falls near 528 mV.
      - blocking
      - No follower. The VBE amplifier drives the gates of M4 and M5, and M4's drain sits on R2.
-     - op at the slow corner (vref_corners row and the M4 margin); psrr and stb_vbe at slow.
+     - op prints m4_vsd_mv at every corner; vref_corners, psrr and stb_vbe at slow.
    * - DR3
      - With the kit's pfet thresholds near -1 V, vg falls to about 0.28 V at the slow corner,
        below the error pair's source, and the loop gain collapses.
      - blocking
      - 0.2 V degeneration drop, mirror units of W/L = 20, long narrow error pair.
-     - op prints the vg margin to the error pair's source; stb_core at every corner.
+     - op prints vg_pair_mv and err_tail_mv at every corner; stb_core at every corner and
+       both temperature ends.
    * - DR4
      - The VBE amplifier's tail has no room, and any undegenerated pfet on vg carries
        hundreds of times its share.
      - serious
      - Every pfet on vg or vg2 is a degenerated unit. The VBE tail is undegenerated and fed
        from its own bias chain.
-     - op prints the VBE tail and output ceiling margins at every corner.
+     - op prints vbe_tail_mv and vbe_ceiling_mv at every corner. The cross corner is not run
+       yet.
    * - DR5
      - The kit's pnp gives dV of about 115 mV and VEB1 of about 0.71 V, not the textbook
        figures, so first-cut resistor ratios from VT ln(nm) put Vref near 629 mV.
@@ -60,7 +63,8 @@ guards is not built yet, the row says so, and the part stands in ``signoff/pendi
        the transient must end within 0.1 % of it and still. Every small-signal bench checks its
        operating point before it prints.
      - known-answer tests of the settling time (flat trace, logarithmic creep, 50 us
-       exponential); every bench's operating-point check.
+       exponential); every bench's operating-point check. A planted femtoamp divider is not
+       built yet.
    * - DR7
      - The model would use the wrong resistor temperature coefficient (-1.47e-3/K instead of
        -2.47e-3/K at 2 kOhm/sq) and misplace the predicted silicon figure.
@@ -72,7 +76,8 @@ guards is not built yet, the row says so, and the part stands in ``signoff/pendi
      - The resistor tally is 37 to 78 MOhm, not 20, once every pfet on vg carries the same drop.
      - serious
      - Tally restated leg by leg at 0.2 V.
-     - the datasheet's resistor table, counted from the netlists.
+     - the datasheet's resistor count, from the netlists (188 equal segments and two trims,
+       about 38 MOhm).
    * - DR9
      - The limits imply about 130 simulations a run, each with a start-up transient.
      - serious
@@ -82,7 +87,8 @@ guards is not built yet, the row says so, and the part stands in ``signoff/pendi
      - The mismatch budget is about 0.37 %, and 30 samples cannot show the 0.4 % stretch.
      - serious
      - Budget restated. The stretch is claimed only from the model and a 300-sample run.
-     - sigma_mean row from 30 samples. The model and the 300-sample run are not built yet.
+     - sigma_mean row from 30 samples (0.373 % at tt). The model and the 300-sample run are
+       not built yet.
    * - DR11
      - The rows that the specification places on the extracted core (sigma/mean, both
        temperature coefficients, 100 Hz rejection, 1 kHz noise) are judged on schematics.
