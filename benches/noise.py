@@ -1,6 +1,4 @@
-"""Output noise at 1 kHz, with the thermal noise of each res_xhigh_po body put back.
-
-The kit's res_xhigh_po body is silent in ngspice .noise, so every segment gets a
+"""The kit's res_xhigh_po body is silent in ngspice .noise, so every segment gets a
 noise-only twin: a plain resistor of the body's value shorted by a 0 V source,
 whose current a unity CCCS drives across the body. The deck runs once with the
 twins on and once with them off, and prints both figures.

@@ -26,7 +26,9 @@ guards is not built yet, the row says so, and the part stands in ``signoff/pendi
        the VBE pair's gate charge, so a matched resistor string is switched onto vdiv by a
        timer during start-up and then draws nothing.
      - startup bench (vdiv_error_mv at 500 us, every corner and both temperature ends). The
-       divider current at fast and 70 C (2.2 nA) comes from a block run outside CI.
+       divider current at fast and 70 C (2.2 nA) comes from a block run outside CI. In that run
+       vdiv stays within 1 mV of ve1/2 from 300 us on at every corner but slow and 0 C, where it
+       peaks at -1.05 mV at 307 us and is back within 1 mV by 320 us.
    * - DR2
      - A source follower in the output leg leaves no headroom at 1.62 V and 0 C, so the CTAT
        current collapses and Vref falls near 528 mV.

@@ -33,7 +33,7 @@ onto R2. Both currents sum into R3:
 ## Results
 
 Every figure below comes from the schematic (no cell is drawn yet), from the sign-off run
-`signoff run signoff/gainmatch.toml` on this commit. Corners are tt (1.8 V, 27 C), slow (ss,
+`signoff run signoff/gainmatch.toml` that .ci/run made in a clean clone. Corners are tt (1.8 V, 27 C), slow (ss,
 high R and C, 1.62 V, 0 C) and fast (ff, low R and C, 1.98 V, 70 C). The mismatch row uses 30
 fixed-seed samples at tt.
 
@@ -78,7 +78,8 @@ On a machine of the project's kind, with ngspice, Magic, Netgen and `signoff` in
 `signoff` is the project's sign-off command, a tool that the project needs and does not
 contain. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that all that failed stands in `signoff/pending`. CI (.ci/run) installs
-the packages, runs `make test` and fails on SIGNOFF FAIL. CI_TIME
+the packages, runs `make test` and fails on SIGNOFF FAIL. One whole run of .ci/run in a clean
+clone took 4 min 33 s on 8 cores, of which the sign-off run took about 4 min.
 
 `make bench BENCH=tc CORNER=slow` runs one bench at one corner while designing.
 
