@@ -92,6 +92,7 @@ xsm midpoint enable vdiv vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 
 * the switch's junction on vdiv leaks towards vss; an off pfet drain from ve1 mirrors
 * it, since each picoamp moves vdiv by 0.8 mv at slow 0 c
 xsd vdiv ve1 ve1 ve1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* foot switch, 1/0.5 drops well under a millivolt at the string's 59 na
 xsb eqbottom enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * timer, about 290 us at slow, 170 us at tt, 115 us at fast
