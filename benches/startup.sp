@@ -12,16 +12,21 @@ xinput vref 0 supervisor_input
 .control
 op
 let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.xcore.e2)
-if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05
+let running = abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05
+if running
   let vref_op_mv = 1e3 * v(vref)
   echo "vref_op_mv = $&vref_op_mv"
+else
+  echo "startup: not running at the operating point: vref $&v(vref) V, dv(r1) $&dv_r1 V"
 end
 
 tran 0.25u 800u uic
 wrdata startup.dat v(vref)
 let vdiv_error = v(xdut.xloop.vdiv) - v(xdut.xloop.ve1) / 2
 meas tran vdiv_error_500us find vdiv_error at=500u
-let vdiv_error_mv = 1e3 * vdiv_error_500us
-echo "vdiv_error_mv = $&vdiv_error_mv"
+if op1.running
+  let vdiv_error_mv = 1e3 * vdiv_error_500us
+  echo "vdiv_error_mv = $&vdiv_error_mv"
+end
 .endc
 .end
