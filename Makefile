@@ -2,7 +2,12 @@ CONFIG := signoff/gainmatch.toml
 CORNER ?= tt
 BENCH ?= op
 
-.PHONY: setup test pytest signoff op bench clean
+RECORDS := benches/records.toml
+CROSSINGS := ss_lowr_cold ff_lowr_hot_lowv ff_highr_hot_lowv sf_cold fs_cold_lowv sf_hot_highv fs_hot_highv ss_highr_hot_lowv
+CROSSING_BENCHES := op psrr stb_core stb_vbe startup
+JOBS ?= 6
+
+.PHONY: setup test pytest signoff op bench crossings ramp mismatch clean
 
 setup:
 	python3 -m pip install -q -r requirements.txt
@@ -22,6 +27,22 @@ op: setup
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# each run's figures, misses and failures are printed; the target itself does not judge
+crossings:
+	mkdir -p build/crossings
+	printf '%s\n' $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),"$(corner) $(bench)")) | \
+	  xargs -P $(JOBS) -L 1 sh -c 'signoff sim $(RECORDS) $$1 --corner $$0 --samples 0 --out build/crossings/$$0_$$1 >build/crossings/$$0_$$1.txt 2>&1; true'
+	grep -h -v '^Not a sign-off' build/crossings/*.txt
+
+ramp:
+	mkdir -p build/ramp
+	printf '%s\n' tt slow fast | xargs -P 3 -I CORNER sh -c 'signoff sim $(RECORDS) supply_ramp --corner CORNER --out build/ramp/CORNER >build/ramp/CORNER.txt 2>&1; true'
+	grep -h -v '^Not a sign-off' build/ramp/*.txt
+
+mismatch:
+	signoff sim $(CONFIG) op --corner tt --samples 300 --out build/mismatch
+	python3 doc/mismatch.py build/mismatch
 
 clean:
 	rm -rf build

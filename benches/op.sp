@@ -1,4 +1,4 @@
-gainmatch op: operating point against a supply-ramp transient
+gainmatch op: the settled end of a supply-ramp transient
 .include $ROOT/circuits/gm_loop.spice
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
@@ -8,33 +8,32 @@ rsupply supply vdd 100
 xdut vdd 0 vref gm_top
 xinput vref 0 supervisor_input
 
-
+* The figures come from the end of the transient, never from a .op: in a few
+* mismatch samples newton lands on a false root of the kit's resistor model while
+* the transient of the same sample settles normally.
 .control
-op
-let vref_dc = v(vref)
-let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.xcore.e2)
+tran 0.5u 800u uic
+meas tran vref_end avg v(vref) from=780u to=800u
+meas tran vref_late avg v(vref) from=680u to=700u
+meas tran isupply avg i(vsupply) from=780u to=800u
+let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
+meas tran dv_end avg dv_r1 from=780u to=800u
 
-* headroom margins
-let vg_pair_mv = 1e3 * (v(xdut.vg) - v(xdut.xloop.xerr.tail))
-let err_tail_mv = 1e3 * v(xdut.xloop.xerr.tail)
-let m1_vsd_mv = 1e3 * (v(xdut.xloop.xcore.m1a_s) - v(xdut.xloop.ve1))
-let vbe_tail_mv = 1e3 * (v(vdd) - v(xdut.xloop.xvbe.tail))
-let vbe_ceiling_mv = 1e3 * (v(xdut.xloop.xvbe.tail) - 0.1 - v(xdut.vg2))
-let m4_vsd_mv = 1e3 * (v(xdut.xloop.xout.m4source) - v(xdut.xloop.vr2))
+* headroom margins at the end
+let last = length(time) - 1
+let vg_pair_mv = 1e3 * (v(xdut.vg)[last] - v(xdut.xloop.xerr.tail)[last])
+let err_tail_mv = 1e3 * v(xdut.xloop.xerr.tail)[last]
+let m1_vsd_mv = 1e3 * (v(xdut.xloop.xcore.m1a_s)[last] - v(xdut.xloop.ve1)[last])
+let vbe_tail_mv = 1e3 * (v(vdd)[last] - v(xdut.xloop.xvbe.tail)[last])
+let vbe_pair_vsd_mv = 1e3 * (v(xdut.xloop.xvbe.tail)[last] - v(xdut.xloop.xvbe.drive)[last])
+let vbe_driver_vds_mv = 1e3 * (v(xdut.vg2)[last] - v(xdut.xloop.xvbe.nsrc)[last])
+let m4_vsd_mv = 1e3 * (v(xdut.xloop.xout.m4source)[last] - v(xdut.xloop.vr2)[last])
 
-* the transient runs after the op, whose newton iteration otherwise starts from
-* the transient's last state and can land on a false root
-tran 0.5u 600u uic
-meas tran vref_tran avg v(vref) from=550u to=600u
-meas tran isupply avg i(vsupply) from=550u to=600u
-setplot op1
-
-* judge only a running circuit whose dc point is the one the ramp reaches
-let running = abs(vref_dc - 0.6) lt 0.018 and dv_r1 gt 0.05 and abs(vref_dc - tran1.vref_tran) lt 1e-3 * vref_dc
-if running
-  let vref_mv = 1e3 * vref_dc
-  let idd_ua = -1e6 * tran1.isupply
-  let dv_r1_mv = 1e3 * dv_r1
+* a running core that has stopped moving
+if abs(vref_end - 0.6) lt 0.018 and dv_end gt 0.05 and abs(vref_end - vref_late) lt 2e-4 * vref_end
+  let vref_mv = 1e3 * vref_end
+  let idd_ua = -1e6 * isupply
+  let dv_r1_mv = 1e3 * dv_end
   echo "vref_mv = $&vref_mv"
   echo "idd_ua = $&idd_ua"
   echo "dv_r1_mv = $&dv_r1_mv"
@@ -42,10 +41,11 @@ if running
   echo "err_tail_mv = $&err_tail_mv"
   echo "m1_vsd_mv = $&m1_vsd_mv"
   echo "vbe_tail_mv = $&vbe_tail_mv"
-  echo "vbe_ceiling_mv = $&vbe_ceiling_mv"
+  echo "vbe_pair_vsd_mv = $&vbe_pair_vsd_mv"
+  echo "vbe_driver_vds_mv = $&vbe_driver_vds_mv"
   echo "m4_vsd_mv = $&m4_vsd_mv"
 else
-  echo "op: not running: vref dc $&vref_dc V, transient end $&tran1.vref_tran V, dv(r1) $&dv_r1 V"
+  echo "op: not settled: vref $&vref_end V, 100 us earlier $&vref_late V, dv(r1) $&dv_end V"
 end
 .endc
 .end

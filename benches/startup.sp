@@ -11,7 +11,7 @@ xinput vref 0 supervisor_input
 
 .control
 op
-let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.xcore.e2)
+let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
 let running = abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05
 if running
   let vref_op_mv = 1e3 * v(vref)
@@ -25,7 +25,7 @@ wrdata startup.dat v(vref)
 let vdiv_error = v(xdut.xloop.vdiv) - v(xdut.xloop.ve1) / 2
 meas tran vdiv_error_500us find vdiv_error at=500u
 if op1.running
-  let vdiv_error_mv = 1e3 * vdiv_error_500us
+  let vdiv_error_mv = 1e3 * abs(vdiv_error_500us)
   echo "vdiv_error_mv = $&vdiv_error_mv"
 end
 .endc

@@ -12,7 +12,7 @@ xinput vref 0 supervisor_input
 * kit's resistor model (thousands of volts on one string), so every temperature
 * gets its own start-up transient from zero, and its settled end is taken.
 .control
-save v(vref) v(xdut.xloop.vr1) v(xdut.xloop.xcore.e2)
+save v(vref) v(xdut.xloop.vr1) v(xdut.xloop.e2)
 setplot const
 let temperature = vector(8) * 10
 let settled = vector(8)
@@ -20,11 +20,11 @@ let k = 0
 while k lt 8
   let t = const.temperature[k]
   option temp = $&t
-  tran 1u 700u uic
-  meas tran vref_end avg v(vref) from=680u to=700u
-  meas tran vref_late avg v(vref) from=580u to=600u
-  let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.xcore.e2)
-  meas tran dv_end avg dv_r1 from=680u to=700u
+  tran 1u 1.2m uic
+  meas tran vref_end avg v(vref) from=1.18m to=1.2m
+  meas tran vref_late avg v(vref) from=1.08m to=1.1m
+  let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
+  meas tran dv_end avg dv_r1 from=1.18m to=1.2m
   if abs(vref_end - vref_late) gt 1e-4 * vref_end or dv_end lt 0.05
     echo "tc: not settled at $&t C"
     let const.settled[k] = 0

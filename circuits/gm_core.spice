@@ -1,5 +1,6 @@
-.subckt gm_core vdd vss vg ve1 vr1 iptat
+.subckt gm_core vdd vss vg ve1 vr1 e2 iptat
 * equal-segment resistor strings and the q2 array typed out by circuits/strings.py
+* r1 sits in gm_outmirror, in one array with r2 and r3
 
 * mirror units: w/l 20 keeps vg high enough for the error pair at 1.62 V, and
 * ten 200 kOhm segments drop 0.2 V at 100 nA to divide the threshold mismatch
@@ -97,14 +98,6 @@ xq2_21 vss vss e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2_22 vss vss e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2_23 vss vss e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2_24 vss vss e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
-
-* r1, six 200 kOhm segments set i2 near 96 nA from dv of 115 mV
-xr1_1 vr1 r1_1 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
-xr1_2 r1_1 r1_2 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
-xr1_3 r1_2 r1_3 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
-xr1_4 r1_3 r1_4 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
-xr1_5 r1_4 r1_5 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
-xr1_6 r1_5 e2 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 
 * wire load estimates
 cw1 vg vss 30f

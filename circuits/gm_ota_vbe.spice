@@ -1,4 +1,4 @@
-.subckt gm_ota_vbe vdd vss inp inn out vg
+.subckt gm_ota_vbe vdd vss inp inn out vg ready
 * equal-segment resistor strings typed out by circuits/strings.py
 
 * bias leg from vg
@@ -23,18 +23,19 @@ xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58
 xmt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * input pair
-* two 7 x 14 pieces each, w/l 0.25 for a high vsg; 196 um2 halves the gate charge
-* that vdiv takes at start-up, for about 0.7 mv of offset.
-* wells on the tail, so no body effect squeezes the tail at slow 0 c and the gate
+* two 28 x 3.5 pieces each, 196 um2 for about 0.7 mv of offset. w/l 4 keeps the
+* vsg low, so the tail has room to stay saturated at slow 0 c.
+* wells on the tail, so no body effect squeezes the tail and the gate
 * capacitance follows the inputs
-xmpa1 stackp1 inp tail tail sky130_fd_pr__pfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmpa2 mirror inp stackp1 tail sky130_fd_pr__pfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmpb1 stackn1 inn tail tail sky130_fd_pr__pfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmpb2 out inn stackn1 tail sky130_fd_pr__pfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* inp is on the drive side: drive falls as inp rises, and vg2 rises after the
+* inverting output stage
+xmpa1 stackp1 inn tail tail sky130_fd_pr__pfet_01v8 w=28 l=3.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xmpa2 mirror inn stackp1 tail sky130_fd_pr__pfet_01v8 w=28 l=3.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xmpb1 stackn1 inp tail tail sky130_fd_pr__pfet_01v8 w=28 l=3.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xmpb2 drive inp stackn1 tail sky130_fd_pr__pfet_01v8 w=28 l=3.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * mirror load
-* six 1 x 20 pieces each: low gm/id so the load adds little offset, and a vgs near
-* the middle of the vg2 range to keep the systematic offset small
+* six 1 x 20 pieces each: low gm/id so the load adds little offset
 xmla1 loadp1 mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmla2 loadp2 mirror loadp1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmla3 loadp3 mirror loadp2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,10 +47,42 @@ xmlb2 loadn2 mirror loadn1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 
 xmlb3 loadn3 mirror loadn2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlb4 loadn4 mirror loadn3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlb5 loadn5 mirror loadn4 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlb6 out mirror loadn5 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlb6 drive mirror loadn5 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ready sinks about three times the current of the vdiv side of the pair, which
+* flows only while the loop regulates; it times the divider's equaliser
+xmra readystack mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrb ready mirror readystack vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* dominant pole, 10 pf on drive
+xco1 drive vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xco2 drive vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* output stage
+* The pair drives an nfet into a diode unit at vg2, so the amplifier's own output
+* stays at a fixed voltage above vss while vg2 follows the supply. Driving vg2
+* directly needed an input error of 3.5 mv for each volt on the supply.
+* 1 meg of degeneration halves the stage gain and leaves 0.2 v of vds at slow 0 c
+xmn out drive nsrc vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrn1 nsrc nstring1 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
+xrn2 nstring1 nstring2 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
+xrn3 nstring2 nstring3 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
+xrn4 nstring3 nstring4 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
+xrn5 nstring4 vss vss sky130_fd_pr__res_xhigh_po_1p41 l=135
+* diode unit, the same pfet and 1.6 meg of degeneration as m4 and m5
+xrd1 vdd dstring1 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
+xrd2 dstring1 dstring2 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
+xrd3 dstring2 dstring3 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
+xrd4 dstring3 dstring4 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
+xrd5 dstring4 dstring5 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
+xrd6 dstring5 dstring6 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
+xrd7 dstring6 dstring7 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
+xrd8 dstring7 dsource vss sky130_fd_pr__res_xhigh_po_1p41 l=135
+xmd out out dsource vdd sky130_fd_pr__pfet_01v8 w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * wire load estimates
-cw1 out vss 20f
+cw1 out vss 30f
 cw2 tail vss 10f
 cw3 mirror vss 10f
+cw4 drive vss 20f
 .ends gm_ota_vbe

@@ -1,4 +1,4 @@
-.subckt gm_outmirror vdd vss vg2 vr2 vref
+.subckt gm_outmirror vdd vss vg2 vr2 vref vr1 e2
 * equal-segment resistor strings typed out by circuits/strings.py
 
 * m4 into r2
@@ -58,15 +58,17 @@ xr3_12 r3tap11 r3tap12 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xr3_13 r3tap12 r3tap13 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xr3_14 r3tap13 vss vss sky130_fd_pr__res_xhigh_po_1p41 l=27
 
-* vbe loop compensation
-* 5 pf to vdd for 65 degrees at every corner, and it holds the vsg of m4 and m5
-* across supply steps
-xcc1 vg2 vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcc2 vg2 vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcc3 vg2 vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcc4 vg2 vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* r1, six 200 kOhm segments set i2 near 96 nA from dv of 115 mV
+xr1_1 vr1 r1_1 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
+xr1_2 r1_1 r1_2 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
+xr1_3 r1_2 r1_3 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
+xr1_4 r1_3 r1_4 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
+xr1_5 r1_4 r1_5 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
+xr1_6 r1_5 e2 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 
 * wire load estimates
 cw1 vg2 vss 30f
 cw2 vr2 vss 20f
+cw3 vr1 vss 15f
+cw4 e2 vss 20f
 .ends gm_outmirror

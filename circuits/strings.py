@@ -1,19 +1,20 @@
 """Types out the repeated lines of the hand-written cells.
 
-    python3 circuits/strings.py string INSTANCE NODE TOP BOTTOM COUNT [LENGTH]
+    python3 circuits/strings.py string INSTANCE NODE TOP BOTTOM COUNT [LENGTH [WIDTH]]
     python3 circuits/strings.py array INSTANCE COLLECTOR BASE EMITTER COUNT
 """
 
 import sys
 
-SEGMENT = "sky130_fd_pr__res_xhigh_po_1p41"
+SEGMENT = "sky130_fd_pr__res_xhigh_po_{width}"
 PNP = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
 
 
-def resistor_string(instance, node, top, bottom, count, length="135"):
+def resistor_string(instance, node, top, bottom, count, length="135", width="1p41"):
     nodes = [top] + [f"{node}{index}" for index in range(1, count)] + [bottom]
+    segment = SEGMENT.format(width=width)
     return [
-        f"{instance}{index} {nodes[index - 1]} {nodes[index]} vss {SEGMENT} l={length}"
+        f"{instance}{index} {nodes[index - 1]} {nodes[index]} vss {segment} l={length}"
         for index in range(1, count + 1)
     ]
 

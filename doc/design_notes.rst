@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first whole circuit was built, with its cause and
-the fix that went in.
+Each entry is a failure met while the circuit was built and closed over corners, supply
+events and mismatch, with its cause and the fix that went in. Figures are from the
+schematic, from ``signoff sim`` runs of single benches.
 
 Error amplifier
 ---------------
@@ -77,3 +78,65 @@ vntol = 1e-7 V for every bench, and the op bench runs its .op before its transie
 A supply written as a bare PWL gives 0 V in a .op. Every supply source carries a dc value of
 {vdd} beside its ramp. In ngspice's control language a '>' inside let is taken as output
 redirection, so the benches compare with gt and lt.
+
+Supply rejection
+----------------
+
+The first circuit rejected the supply by 40.6 dB at 100 Hz at sf, 1.62 V, 0 C. An ac run from
+the supply to each loop's input error split the 8.9 mV/V at vref into 0.15 mV/V at the error
+amplifier's input, 3.5 mV/V at the VBE amplifier's input and 5.2 mV/V on vdiv itself. The
+VBE amplifier drove vg2 directly, so its output had to follow the supply, which took an input
+error of 3.5 mV for each volt at every corner (its pair had an intrinsic gain near 220). At
+slow and 0 C the lvt divider carries picoamps, so at 100 Hz vdiv is set by capacitance, and
+the pair's tail, which moved by 20 mV/V, pulled it through the pair's gate capacitance.
+
+The VBE amplifier now drives an nfet into a diode unit at vg2, so its own output sits at a
+fixed voltage above vss while vg2 follows the supply, and the pair is 28 by 3.5 um (W/L of 4,
+the same area), whose lower VSG leaves the tail about 0.3 V of VSD at slow. The dominant pole
+is 10 pF on the amplifier's output. Rejection at 100 Hz is 57.6 dB at slow and 57.0 dB at the
+sf crossing. A longer tail and bias mirror (80 by 16 and 5 by 20) did not help, and their gate
+capacitance delayed the VBE loop's start by about 100 us.
+
+Divider equaliser and supply events
+-----------------------------------
+
+The equaliser's timer ran from the supply ramp and was emptied only through its own
+charging path, so it never ran again after a dip, and on a 10 ms ramp it ran out while the
+VBE amplifier had no room. Three timers were tried. One that counted while vg2 was pulled down
+ran out on the 10 ms ramp while the VBE loop was still at its limit (vg2 near 0.1 V), and left
+vdiv 1.7 mV off 2 ms after the ramp. The timer now charges from a copy of the current in the
+vdiv side of the VBE pair, which flows only while that loop regulates, against a 30 MOhm leak
+that holds it below the threshold at the few nanoamps of a loop at its limit. A keeper makes the
+run-out timer a latch, because without one the operating point settled half way with the
+equaliser partly on and Vref 3 mV low. The start-up cell's kick empties the timer whenever the
+core current collapses.
+
+The 10 pF on the VBE amplifier's output slowed its start, and with the old timer the equaliser
+let go before the loop had settled (Vref 0.64 V at 800 us at slow and 0 C). The equaliser
+string is now of narrow segments and draws about 15 nA, so Vref is within 1 % while it
+equalises, and the start-up time no longer waits for the timer.
+
+The start-up cell released its kick at the leakage of a zero-gate native sink, a fraction of a
+nanoampere, so after a dip the core could sit near zero with the kick off. A sink of 50 narrow
+segments (about 40 MOhm) now releases it at about a quarter of the nominal current.
+
+A dip to 1.0 V at slow and 0 C does not collapse the core (it runs at about half its current),
+so the kick does not fire. The VBE loop goes to its limit and vdiv moves by -39 mV during the
+dip, but it is back within 0.2 mV of ve1/2 2 ms later and Vref within 0.03 % of its operating
+point.
+
+Measured against the settled start before the dip, the 2 ms figure carried the start-up's
+remaining divider error (0.3 mV on vdiv at 700 us) and read 0.087 %. The dip bench measures
+against the .op, which the start before the dip must reach within 0.2 %.
+
+Benches
+-------
+
+The op bench took its figures from a .op, which lands on a false root in a few mismatch
+samples although the transient of the same sample settles normally. Its figures now come from
+the settled end of the supply-ramp transient. The psrr, stability and noise benches run that
+transient first and print only when their .op agrees with its end within 0.1 %.
+
+With the slower start of the VBE loop, the tc bench's 700 us transients were still moving by
+70 to 90 uV per 100 us at 50 to 70 C at slow, and it gave no figure. Each temperature now runs
+for 1.2 ms.

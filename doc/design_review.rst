@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and saw only the
 requirements and the plan. They worked cases by hand on the kit's model cards, and the device
 figures they quoted were then checked on single kit devices in ngspice. A second reading of the
-plan and the specification added DR11. Every finding below was accepted.
+plan and the specification added DR11. A review of the first whole circuit, which simulated
+supply events and crossings on it, added DR12 to DR17. Every finding below was accepted.
 
 The last column names the bench or test that covers each finding. Where the part that a finding
 guards is not built yet, the row says so, and the part stands in ``signoff/pending``.
@@ -100,3 +101,52 @@ guards is not built yet, the row says so, and the part stands in ``signoff/pendi
        rows run with their extracted netlists in place of the schematics, and a missing netlist
        fails. Until then those rows carry a pending row of their own.
      - not built yet, the drawn cells do not exist.
+   * - DR12
+     - The divider's equaliser never runs again after a supply dip, and on a 10 ms ramp its
+       timer runs out before the VBE amplifier has room. At slow, a 50 us dip to 0.5 V left
+       vdiv 4.7 mV off 1 ms after the supply returned, and a 10 ms ramp left Vref outside 1 %
+       for 4.6 ms after the ramp.
+     - blocking
+     - The timer charges only while the VBE loop regulates, from a copy of the current in the
+       vdiv side of its pair, against a leak that holds it at the few nanoamps of a loop at its
+       limit, and the start-up cell's kick empties it whenever the core current collapses.
+     - supply_dip at every corner (dips to 1.0, 0.5 and 0 V: dip_recovery, dip_late, dip_vdiv);
+       make ramp, recorded in the design notes.
+   * - DR13
+     - The start-up cell releases at the leakage of a zero-gate native sink, so after a dip at
+       slow the core sat at 12 mV of Vref with the kick off, and at tt a drop-out to 0 V took
+       553 us to recover.
+     - serious
+     - A sink of about 40 MOhm releases the kick at about a quarter of the nominal current.
+     - supply_dip at every corner (dip_recovery).
+   * - DR14
+     - The headroom margins, the loop gains and the divider error are printed but gate nothing,
+       and a collapsing loop gain raises the phase margin, so pm_core cannot catch it.
+     - serious
+     - Rows of the project's own for every margin, each loop's gain (at most 6 dB under its
+       typical value) and the divider error.
+     - margin_* rows (op), gain_core and gain_vbe (stb_core, stb_vbe), startup_vdiv, at every
+       corner.
+   * - DR15
+     - Supply rejection at 100 Hz is 40.6 dB at sf, 1.62 V, 0 C, and mismatch samples there
+       give 40.1 to 40.8 dB.
+     - serious
+     - The path was found (see the design notes) and mended: the VBE amplifier now drives an
+       nfet into a diode unit at vg2, and its pair has a lower VSG. The sf crossing is a fourth
+       corner of the sign-off configuration.
+     - psrr_100hz and psrr_margin (at least 46 dB) at every corner, the crossing included;
+       make crossings.
+   * - DR16
+     - R1 and R3 set the PTAT gain but lie in different drawn cells, so they cannot share a
+       common centroid, and each 1 % of ratio gradient moves Vref by about 2.6 mV.
+     - serious
+     - R1 moves into gm_outmirror, where R1, R2 and R3 are one interdigitated array with end
+       dummies.
+     - not built yet, the drawn cells do not exist.
+   * - DR17
+     - The op bench's .op lands on a false root in 7 of 300 mismatch samples at tt while the
+       transient of the same sample settles normally, so the 300-sample run gives no sigma/mean.
+     - serious
+     - The op bench's figures come from the settled end of the supply-ramp transient. The psrr,
+       stability and noise benches print only when their .op agrees with that end within 0.1 %.
+     - make mismatch, with a figure from every one of 300 samples (design notes).

@@ -67,6 +67,20 @@ def sigma_over_mean(samples):
     return samples.std(ddof=1) / mean
 
 
+def sigma_interval(samples, confidence=0.95):
+    """Bounds on the true sigma/mean from a sample, by the chi-square law of the variance."""
+    from scipy.stats import chi2
+
+    ratio = sigma_over_mean(samples)
+    if not 0 < confidence < 1:
+        raise MeasurementError(f"confidence {confidence} is not between 0 and 1")
+    freedom = np.asarray(samples).size - 1
+    tail = (1 - confidence) / 2
+    low = ratio * math.sqrt(freedom / chi2.ppf(1 - tail, freedom))
+    high = ratio * math.sqrt(freedom / chi2.ppf(tail, freedom))
+    return low, high
+
+
 def settling_time(time, values, final, band=0.01, expected=0.6):
     time, values = _curve(time, values, "times", "values", 2)
     if not math.isfinite(final):

@@ -10,6 +10,7 @@ from gainmatch.measure import (
     read_log_value,
     read_wrdata,
     settling_time,
+    sigma_interval,
     sigma_over_mean,
 )
 
@@ -99,6 +100,27 @@ def test_sigma_over_mean_pair():
 def test_sigma_over_mean_rejects(samples, message):
     with pytest.raises(MeasurementError, match=message):
         sigma_over_mean(samples)
+
+
+def test_sigma_interval_thirty_samples():
+    # 30 samples: the true sigma lies within 0.796 and 1.344 of the sample's, at 95 %
+    samples = 0.6 + 0.003 * np.sin(np.arange(30))
+    ratio = sigma_over_mean(samples)
+    low, high = sigma_interval(samples)
+    assert low / ratio == pytest.approx(0.7964, abs=1e-3)
+    assert high / ratio == pytest.approx(1.3443, abs=1e-3)
+
+
+def test_sigma_interval_narrows_with_samples():
+    few = sigma_interval(0.6 + 0.003 * np.sin(np.arange(30)))
+    many = sigma_interval(0.6 + 0.003 * np.sin(np.arange(300)))
+    assert many[1] - many[0] < 0.5 * (few[1] - few[0])
+
+
+@pytest.mark.parametrize("confidence", [0, 1, 1.5])
+def test_sigma_interval_rejects_confidence(confidence):
+    with pytest.raises(MeasurementError, match="confidence"):
+        sigma_interval([0.6, 0.61, 0.62], confidence)
 
 
 # settling time

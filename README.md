@@ -32,33 +32,37 @@ onto R2. Both currents sum into R3:
 
 ## Results
 
-Every figure below comes from the schematic (no cell is drawn yet), from the sign-off run
-`signoff run signoff/gainmatch.toml` that .ci/run made in a clean clone. Corners are tt (1.8 V, 27 C), slow (ss,
-high R and C, 1.62 V, 0 C) and fast (ff, low R and C, 1.98 V, 70 C). The mismatch row uses 30
-fixed-seed samples at tt.
+Every figure below comes from the schematic (no cell is drawn yet), from one sign-off run
+`signoff run signoff/gainmatch.toml` of the commit that carries this page. Corners are tt
+(1.8 V, 27 C), slow (ss, high R and C, 1.62 V, 0 C), fast (ff, low R and C, 1.98 V, 70 C) and
+sf_cold (sf, 1.62 V, 0 C), the crossing that sets the worst rejection. The mismatch row uses
+30 fixed-seed samples at tt.
 
 | figure | limit | result | worst at | bench |
 |---|---|---|---|---|
-| Vref at tt | 594 to 606 mV | 599.81 mV | tt | op |
-| Vref at every corner | 582 to 618 mV | 598.81 to 599.81 mV | fast | op |
-| sigma/mean of Vref, 30 samples | at most 0.6 % | 0.373 % | tt | op |
-| box temperature coefficient at tt | at most 50 ppm/C | 28.4 ppm/C | tt | tc |
-| box temperature coefficient at every corner | at most 100 ppm/C | 30.6 ppm/C | slow | tc |
-| rejection at 100 Hz | at least 40 dB | 42.9 dB | slow | psrr |
-| supply current at tt | at most 1.5 uA | 1.084 uA | tt | op |
-| start-up to 1 %, 0 and 70 C | at most 500 us | 340 us | slow, 70 C | startup |
-| error loop phase margin, 0 and 70 C | at least 50 deg | 62.8 deg | fast, 70 C | stb_core |
-| VBE loop phase margin, 0 and 70 C | at least 50 deg | 70.9 deg | fast, 70 C | stb_vbe |
-| output noise at 1 kHz, tt | at most 3 uV/rtHz | 1.18 uV/rtHz | tt | noise |
+| Vref at tt | 594 to 606 mV | 599.95 mV | tt | op |
+| Vref at every corner | 582 to 618 mV | 598.05 to 600.04 mV | fast | op |
+| sigma/mean of Vref, 30 samples | at most 0.6 % | 0.322 % | tt | op |
+| box temperature coefficient at tt | at most 50 ppm/C | 37.8 ppm/C | tt | tc |
+| box temperature coefficient at every corner | at most 100 ppm/C | 38.5 ppm/C | fast | tc |
+| rejection at 100 Hz | at least 40 dB | 56.8 dB | sf_cold | psrr |
+| supply current at tt | at most 1.5 uA | 1.249 uA | tt | op |
+| start-up to 1 %, 0 and 70 C | at most 500 us | 314 us | slow, 0 C | startup |
+| error loop phase margin, 0 and 70 C | at least 50 deg | 60.7 deg | fast, 0 C | stb_core |
+| VBE loop phase margin, 0 and 70 C | at least 50 deg | 61.7 deg | fast, 70 C | stb_vbe |
+| output noise at 1 kHz, tt | at most 3 uV/rtHz | 1.15 uV/rtHz | tt | noise |
 | model against transistors | at most 3 mV | not built yet | | model |
-| stretch: sigma/mean | at most 0.4 % | 0.373 % | tt | op |
-| stretch: rejection at 100 kHz | at least 20 dB | 28.7 dB | slow | psrr |
+| stretch: sigma/mean | at most 0.4 % | 0.322 % | tt | op |
+| stretch: rejection at 100 kHz | at least 20 dB | 25.2 dB | fast | psrr |
 
-The stretch sigma/mean figure comes from 30 samples, whose sigma lies within about 0.74 to
-1.26 times the true one, so it does not show the 0.4 % row.
+The stretch sigma/mean figure comes from 30 samples, whose sigma lies within about 0.80 to
+1.34 times the true one at 95 %, so it does not show the 0.4 % row.
 
-Rows not met yet, and parts not built yet, stand in `signoff/pending`, each with its reason.
-The datasheet (doc/datasheet.rst) gives the figures at every corner.
+Rows of the project's own in signoff/gainmatch.toml hold every headroom margin, each loop's
+gain, the divider error after start-up, a rejection of at least 46 dB, and the recovery from
+50 us supply dips to 1.0, 0.5 and 0 V: back within 1 % in at most 89 us and within 0.052 % 2 ms
+later (same run, all met). Rows not met yet, and parts not built yet, stand in `signoff/pending`,
+each with its reason.
 
 ## Ports
 
