@@ -2,31 +2,43 @@ CONFIG := signoff/gainmatch.toml
 CORNER ?= tt
 BENCH ?= op
 
+DRAWN := gm_core gm_ota_err gm_outmirror
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RECORDS := benches/records.toml
 CROSSINGS := ss_lowr_cold ff_lowr_hot_lowv ff_highr_hot_lowv sf_cold fs_cold_lowv sf_hot_highv fs_hot_highv ss_highr_hot_lowv
 CROSSING_BENCHES := op psrr stb_core stb_vbe startup
 JOBS ?= 6
 
-.PHONY: setup test pytest signoff op bench crossings ramp mismatch clean
+.PHONY: setup test pytest signoff op bench layout crossings ramp mismatch clean
 
 setup:
 	python3 -m pip install -q -r requirements.txt
 
-test: setup pytest signoff
+test: setup pytest layout signoff
 
 pytest:
 	python3 -m pytest -q
 
 # the last line of a run is its verdict, and only SIGNOFF PASS is signed off
+# every configuration in signoff/; a SIGNOFF FAIL in any of them fails the target
 signoff:
 	@echo "== signoff/pending =="; grep -v '^\s*\(#\|$$\)' signoff/pending || true
-	signoff run $(CONFIG)
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 op: setup
 	signoff sim $(CONFIG) op --corner tt --samples 0
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 
 # each run's figures, misses and failures are printed; the target itself does not judge
 crossings:

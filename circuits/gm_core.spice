@@ -99,10 +99,4 @@ xq2_22 vss vss e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2_23 vss vss e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq2_24 vss vss e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* wire load estimates
-cw1 vg vss 30f
-cw2 ve1 vss 15f
-cw3 vr1 vss 15f
-cw4 iptat vss 15f
-cw5 e2 vss 20f
 .ends gm_core

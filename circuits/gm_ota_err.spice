@@ -33,9 +33,4 @@ xmb_r8 mb_r7 mb_r8 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xmb_r9 mb_r8 mb_r9 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xmb_r10 mb_r9 mb_s vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 
-* wire load estimates
-cw1 out vss 20f
-cw2 d1 vss 10f
-cw3 tail vss 10f
-cw4 bias vss 10f
 .ends gm_ota_err

@@ -65,10 +65,4 @@ xr1_3 r1_2 r1_3 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xr1_4 r1_3 r1_4 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xr1_5 r1_4 r1_5 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xr1_6 r1_5 e2 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
-
-* wire load estimates
-cw1 vg2 vss 30f
-cw2 vr2 vss 20f
-cw3 vr1 vss 15f
-cw4 e2 vss 20f
 .ends gm_outmirror

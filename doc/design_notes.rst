@@ -140,3 +140,33 @@ transient first and print only when their .op agrees with its end within 0.1 %.
 With the slower start of the VBE loop, the tc bench's 700 us transients were still moving by
 70 to 90 uV per 100 us at 50 to 70 C at slow, and it gave no figure. Each temperature now runs
 for 1.2 ms.
+
+Layout
+------
+
+R1 sets the PTAT gain against R3, so R1 moved from gm_core into gm_outmirror, where R1, R2 and
+R3 are one array of 35 equal segments with a dummy at each end and one in the middle (thirteen
+segments cannot share a centre in an even number of slots). All three resistors centre on the
+same slot. The two trim segments sit beside the array. gm_core keeps the pnp array and the
+mirror row with its strings, and exports the Q2 emitters as e2.
+
+The following cost time while the three cells were drawn.
+
+- Metal painted over a via cut in Magic replaces the cut, which gave via.5a errors in both
+  rule decks. Every script paints its cuts last.
+- Magic snaps to 0.01 um by default while the kit's generators sit on a 0.005 um grid. The
+  scripts set ``units microns`` and then ``snap internal`` before the first box.
+- The pfet generator places a device by its bounding box, not its centre, and its nfet and pfet
+  cells put their gate contacts at different offsets. Each script reads the box back after
+  placing a device and moves it, with the offsets taken from the generated cells.
+- A multi-finger pfet from the generator shares diffusion between its fingers, so M4 and M5
+  cannot be interleaved inside one generated device. They are four separate units (D M4 M5 M5
+  M4 D) whose guard rings share their sides.
+- The generators join neither the gates nor the sources and drains of a device's fingers, and
+  their guard rings carry only local interconnect unless asked for metal1 (``viagt``, ``viagl``,
+  ``viagr``). The scripts draw the joining bars and ask for the metal1.
+- Metal2 via pads that stuck out of a 0.4 um bus broke the met2.2 spacing. The buses are now
+  0.5 um, as wide as the pads.
+- A bench probe of a net inside a drawn cell (the source of M1a, for the M1 headroom margin)
+  finds nothing in the extracted netlist unless the layout labels that net. gm_core labels
+  m1a_s on its metal2.

@@ -97,10 +97,10 @@ guards is not built yet, the row says so, and the part stands in ``signoff/pendi
        temperature coefficients, 100 Hz rejection, 1 kHz noise) are judged on schematics.
        A schematic at 45 ppm/C could pass while the extracted core gives 55 ppm/C.
      - serious
-     - Once the core, the error amplifier and the output mirror are drawn, the whole-circuit
-       rows run with their extracted netlists in place of the schematics, and a missing netlist
-       fails. Until then those rows carry a pending row of their own.
-     - not built yet, the drawn cells do not exist.
+     - The whole-circuit rows run with gm_core, gm_ota_err and gm_outmirror extracted from
+       their layouts in place of the schematics, and a missing layout fails the row.
+     - every row of signoff/gainmatch.toml, whose drawn cells carry their layout; the analog
+       configuration of each drawn cell (DRC, LVS, its vref_cell row).
    * - DR12
      - The divider's equaliser never runs again after a supply dip, and on a 10 ms ramp its
        timer runs out before the VBE amplifier has room. At slow, a 50 us dip to 0.5 V left
@@ -142,7 +142,8 @@ guards is not built yet, the row says so, and the part stands in ``signoff/pendi
      - serious
      - R1 moves into gm_outmirror, where R1, R2 and R3 are one interdigitated array with end
        dummies.
-     - not built yet, the drawn cells do not exist.
+     - LVS of gm_outmirror (signoff/gm_outmirror.toml); the rows of signoff/gainmatch.toml on
+       the extracted cells.
    * - DR17
      - The op bench's .op lands on a false root in 7 of 300 mismatch samples at tt while the
        transient of the same sample settles normally, so the 300-sample run gives no sigma/mean.
