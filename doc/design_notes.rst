@@ -102,11 +102,15 @@ Divider equaliser and supply events
 
 The equaliser's timer ran from the supply ramp and was emptied only through its own
 charging path, so it never ran again after a dip, and on a 10 ms ramp it ran out while the
-VBE amplifier had no room. Three timers were tried. One that counted while vg2 was pulled down
-ran out on the 10 ms ramp while the VBE loop was still at its limit (vg2 near 0.1 V), and left
-vdiv 1.7 mV off 2 ms after the ramp. The timer now charges from a copy of the current in the
-vdiv side of the VBE pair, which flows only while that loop regulates, against a 30 MOhm leak
-that holds it below the threshold at the few nanoamps of a loop at its limit. A keeper makes the
+VBE amplifier had no room (43 mV on vdiv as the ramp ended, measured in review). Two more
+timers were tried. One that counted while vg2 was pulled down ran out on the 10 ms ramp while
+the VBE loop was still at its limit (vg2 near 0.1 V), and left vdiv 1.7 mV off 2 ms after the
+ramp at slow. The timer now charges from a copy of the current in the vdiv side of the VBE
+pair, which flows only while that loop regulates, against a 30 MOhm leak that holds it below
+the threshold at the few nanoamps of a loop at its limit. It mends every dip, but the 10 ms
+ramp at slow still leaves vdiv 1.07 mV off 2 ms after the ramp, because the amplifier's output
+winds up on its 10 pF while the loop is at its limit and overshoots after the equaliser has let
+go. That case stays open in the pending list with these three attempts. A keeper makes the
 run-out timer a latch, because without one the operating point settled half way with the
 equaliser partly on and Vref 3 mV low. The start-up cell's kick empties the timer whenever the
 core current collapses.
@@ -170,3 +174,8 @@ The following cost time while the three cells were drawn.
 - A bench probe of a net inside a drawn cell (the source of M1a, for the M1 headroom margin)
   finds nothing in the extracted netlist unless the layout labels that net. gm_core labels
   m1a_s on its metal2.
+- The planted circuit fault, a bypassed degeneration segment of M3 in gm_core's schematic,
+  stopped being caught once gm_core was simulated from its layout, since the patched schematic
+  is then only LVS's reference. The circuit fault is now a lower divider piece with its well on
+  vdd, in a cell that stays schematic; the layout fault is a Q2 emitter left open in the
+  layout script, caught by LVS.

@@ -111,7 +111,8 @@ guards is not built yet, the row says so, and the part stands in ``signoff/pendi
        vdiv side of its pair, against a leak that holds it at the few nanoamps of a loop at its
        limit, and the start-up cell's kick empties it whenever the core current collapses.
      - supply_dip at every corner (dips to 1.0, 0.5 and 0 V: dip_recovery, dip_late, dip_vdiv);
-       make ramp, recorded in the design notes.
+       make ramp, recorded in Records of the long runs (start from a 10 ms supply ramp), where
+       the slow corner is still missed.
    * - DR13
      - The start-up cell releases at the leakage of a zero-gate native sink, so after a dip at
        slow the core sat at 12 mV of Vref with the kick off, and at tt a drop-out to 0 V took
@@ -135,7 +136,7 @@ guards is not built yet, the row says so, and the part stands in ``signoff/pendi
        nfet into a diode unit at vg2, and its pair has a lower VSG. The sf crossing is a fourth
        corner of the sign-off configuration.
      - psrr_100hz and psrr_margin (at least 46 dB) at every corner, the crossing included;
-       make crossings.
+       make crossings, recorded in Records of the long runs (crossings).
    * - DR16
      - R1 and R3 set the PTAT gain but lie in different drawn cells, so they cannot share a
        common centroid, and each 1 % of ratio gradient moves Vref by about 2.6 mV.
@@ -150,4 +151,5 @@ guards is not built yet, the row says so, and the part stands in ``signoff/pendi
      - serious
      - The op bench's figures come from the settled end of the supply-ramp transient. The psrr,
        stability and noise benches print only when their .op agrees with that end within 0.1 %.
-     - make mismatch, with a figure from every one of 300 samples (design notes).
+     - make mismatch, with a figure from every one of 300 samples, recorded in Records of the
+       long runs (mismatch).

@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from gainmatch.measure import read_wrdata
 
 RUNS = Path("build/signoff/gainmatch/spec")
-CORNERS = ["tt", "slow", "fast"]
+CORNERS = ["tt", "slow", "fast", "sf_cold"]
 
 
 def temperature_plot(target):

@@ -2,7 +2,7 @@
 
 gainmatch-reference is an untrimmed 0.6 V bandgap reference hard block on SKY130 (sky130A)
 for the always-on supervisor and sleep-mode rail of a power-management chip. It draws about
-1.1 uA from a 1.62 to 1.98 V supply and works from 0 to 70 C.
+1.25 uA from a 1.62 to 1.98 V supply and works from 0 to 70 C.
 
 It is a current-mode (Banba) reference whose core makes only the PTAT current, after the
 variability-aware design of F. Cucchi, S. Di Pascoli and G. Iannaccone, "Variability-aware
@@ -25,44 +25,62 @@ onto R2. Both currents sum into R3:
     │           │    R1  │        │         R2  │                │
    Q1 (1)       │   Q2 (24)       └──────────── │ ──────── vref ─┴── R3 ── vss
     │           │                               │             │
-  gm_ota_err: vr1 - ve1 ──> vg        gm_ota_vbe: vr2 - vdiv ──> vg2
+  gm_ota_err: vr1 - ve1 ──> vg        gm_ota_vbe: vr2 - vdiv ──> nfet ──> diode unit on vg2
   gm_divider: vdiv = ve1 / 2          gm_startup: pulls vg low at zero current
   gm_load: 2 pF MIM on vref, and the supervisor's comparator pair
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no cell is drawn yet), from one sign-off run
-`signoff run signoff/gainmatch.toml` of the commit that carries this page. Corners are tt
-(1.8 V, 27 C), slow (ss, high R and C, 1.62 V, 0 C), fast (ff, low R and C, 1.98 V, 70 C) and
-sf_cold (sf, 1.62 V, 0 C), the crossing that sets the worst rejection. The mismatch row uses
-30 fixed-seed samples at tt.
+Every figure below comes from one run of `signoff run signoff/gainmatch.toml` by .ci/run in a
+clean clone of commit fec42d4, with gm_core, gm_ota_err and gm_outmirror extracted from their
+layouts (capacitance only) and the other cells as schematics. Corners are tt (1.8 V, 27 C), slow
+(ss, high R and C, 1.62 V, 0 C), fast (ff, low R and C, 1.98 V, 70 C) and sf_cold (sf, 1.62 V,
+0 C), the crossing with the lowest rejection. The mismatch row uses 30 fixed-seed samples at tt.
 
 | figure | limit | result | worst at | bench |
 |---|---|---|---|---|
-| Vref at tt | 594 to 606 mV | 599.95 mV | tt | op |
-| Vref at every corner | 582 to 618 mV | 598.05 to 600.04 mV | fast | op |
-| sigma/mean of Vref, 30 samples | at most 0.6 % | 0.322 % | tt | op |
-| box temperature coefficient at tt | at most 50 ppm/C | 37.8 ppm/C | tt | tc |
-| box temperature coefficient at every corner | at most 100 ppm/C | 38.5 ppm/C | fast | tc |
-| rejection at 100 Hz | at least 40 dB | 56.8 dB | sf_cold | psrr |
-| supply current at tt | at most 1.5 uA | 1.249 uA | tt | op |
-| start-up to 1 %, 0 and 70 C | at most 500 us | 314 us | slow, 0 C | startup |
+| Vref at tt | 594 to 606 mV | 599.97 mV | tt | op |
+| Vref at every corner | 582 to 618 mV | 598.08 to 600.05 mV | fast | op |
+| sigma/mean of Vref, 30 samples | at most 0.6 % | 0.295 % | tt | op |
+| box temperature coefficient at tt | at most 50 ppm/C | 37.9 ppm/C | tt | tc |
+| box temperature coefficient at every corner | at most 100 ppm/C | 38.6 ppm/C | fast | tc |
+| rejection at 100 Hz | at least 40 dB | 57.5 dB | sf_cold | psrr |
+| supply current at tt | at most 1.5 uA | 1.246 uA | tt | op |
+| start-up to 1 %, 0 and 70 C | at most 500 us | 315 us | slow, 0 C | startup |
 | error loop phase margin, 0 and 70 C | at least 50 deg | 60.7 deg | fast, 0 C | stb_core |
 | VBE loop phase margin, 0 and 70 C | at least 50 deg | 61.7 deg | fast, 70 C | stb_vbe |
 | output noise at 1 kHz, tt | at most 3 uV/rtHz | 1.15 uV/rtHz | tt | noise |
 | model against transistors | at most 3 mV | not built yet | | model |
-| stretch: sigma/mean | at most 0.4 % | 0.322 % | tt | op |
-| stretch: rejection at 100 kHz | at least 20 dB | 25.2 dB | fast | psrr |
+| stretch: sigma/mean | at most 0.4 % | 0.295 % | tt | op |
+| stretch: rejection at 100 kHz | at least 20 dB | 26.1 dB | fast | psrr |
 
-The stretch sigma/mean figure comes from 30 samples, whose sigma lies within about 0.80 to
-1.34 times the true one at 95 %, so it does not show the 0.4 % row.
+Each drawn cell passes DRC, LVS and the whole reference's Vref with that cell extracted (598.05
+to 600.07 mV) in its own configuration, in the same CI run. The 300-sample run of `make
+mismatch` gives 0.349 % (95 % interval 0.323 to 0.379 %), which shows the 0.4 % stretch row; 30
+samples alone put the true sigma within about 0.80 to 1.34 times theirs.
 
 Rows of the project's own in signoff/gainmatch.toml hold every headroom margin, each loop's
 gain, the divider error after start-up, a rejection of at least 46 dB, and the recovery from
-50 us supply dips to 1.0, 0.5 and 0 V: back within 1 % in at most 89 us and within 0.052 % 2 ms
-later (same run, all met). Rows not met yet, and parts not built yet, stand in `signoff/pending`,
-each with its reason.
+50 us supply dips to 1.0, 0.5 and 0 V: back within 1 % in at most 88 us and within 0.054 %
+2 ms later (same run, all met). The datasheet gives every figure at every
+corner. Rows not met yet, and parts not built yet, stand in `signoff/pending`, each with its
+reason.
+
+## Blocks
+
+| cell | contents | view |
+|---|---|---|
+| gm_core | Q1 at the centre of a 5 x 5 pnp array with the 24 Q2 units around it; mirror units M1 (three), M2 and M3 interdigitated with end dummies, each above its own ten-segment string | drawn |
+| gm_ota_err | error amplifier: nfet pair as a cross-coupled quad, pfet stacks as load, tail and bias from one degenerated unit on vg | drawn |
+| gm_outmirror | M4 and M5 interdigitated (D M4 M5 M5 M4 D) with their strings; R1, R2 and R3 as one interdigitated array of 35 equal segments with end dummies, so the ratios that set Vref share one centre | drawn |
+| gm_ota_vbe | VBE amplifier: pfet pair, nfet load, 10 pF dominant pole, and an nfet driving a diode unit on vg2 | schematic |
+| gm_divider | two lvt pfet diodes in series from ve1, and the start-up equaliser with its timer | schematic |
+| gm_startup | pulls vg low while the core current is under about a quarter of nominal | schematic |
+| gm_load | 2 pF of MIM on vref | schematic |
+
+R1 belongs to gm_outmirror rather than to the core, because its ratio to R3 sets the PTAT part of
+Vref and only one array can give both a common centroid.
 
 ## Ports
 
@@ -77,25 +95,32 @@ each with its reason.
 On a machine of the project's kind, with ngspice, Magic, Netgen and `signoff` installed:
 
     make op      # installs the Python packages, runs the op bench at tt, prints vref_mv and idd_ua
-    make test    # installs the Python packages, runs pytest, then signoff run on signoff/gainmatch.toml
+    make test    # installs the Python packages, runs pytest, draws the layouts, then signoff run on every configuration
 
 `signoff` is the project's sign-off command, a tool that the project needs and does not
 contain. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that all that failed stands in `signoff/pending`. CI (.ci/run) installs
-the packages, runs `make test` and fails on SIGNOFF FAIL. One whole run of .ci/run in a clean
-clone took 4 min 33 s on 8 cores, of which the sign-off run took about 4 min.
+the packages, runs `make test` and fails on SIGNOFF FAIL in any configuration. One whole run of
+.ci/run in a clean clone took 13 min 13 s on 8 cores, of which the run of
+signoff/gainmatch.toml took about 11 min and the three drawn cells' configurations about 40 s
+each.
 
-`make bench BENCH=tc CORNER=slow` runs one bench at one corner while designing.
+`make bench BENCH=tc CORNER=slow` runs one bench at one corner while designing, and `make
+layout` writes build/layout/CELL.gds for each drawn cell. Runs too long for CI are make targets
+whose results are recorded in Records of the long runs, failures too: `make crossings` (the corners where
+the ranges cross), `make ramp` (a start from a 10 ms supply ramp) and `make mismatch` (300
+fixed-seed samples at tt, with a histogram).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
+| layout | one Magic script for each drawn cell, using the kit's device generators |
 | circuits | one hand-written subcircuit per leaf cell, gm_loop and gm_top, and strings.py, which typed out the equal-segment resistor strings and the Q2 array in them |
 | benches | ngspice decks, their post scripts, the noise command and the supervisor's input stage |
 | gainmatch | measurement code (box temperature coefficient, sigma over mean, settling time) |
-| signoff | the configuration, the copy of the locked limits, and the pending list |
+| signoff | the configuration of the whole reference, one of kind analog for each drawn cell, the copy of the locked limits, and the pending list |
 | tests | pytest known-answer tests, their inputs in tests/cases, planted faults in tests/faults |
-| doc | datasheet, design review, design notes |
+| doc | datasheet, design review, design notes, records of the long runs, and the scripts that draw their plots |
 
 Python packages are numpy, scipy, matplotlib and pytest, pinned in requirements.txt.
