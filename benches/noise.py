@@ -10,6 +10,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+# signoff starts commands from the project root, so the package is not on the path
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from gainmatch.measure import read_log_value
+
 SEGMENT = re.compile(
     r"^(?P<name>x\S+)\s+(?P<a>\S+)\s+(?P<b>\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po_1p41\s.*?\bl\s*=\s*(?P<length>[0-9.]+)",
     re.IGNORECASE,
@@ -79,13 +84,6 @@ end
 """
 
 
-def logged_value(log, name):
-    values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-    if not values:
-        raise RuntimeError(f"{name} missing from the noise run")
-    return float(values[-1])
-
-
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     root = Path.cwd()
@@ -103,10 +101,11 @@ def main():
     if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
         raise RuntimeError("ngspice failed, see noise.log")
 
-    if abs(logged_value(log, "restored_hz") - 1e3) > 1:
+    logged = run / "noise.log"
+    if abs(read_log_value(logged, "restored_hz") - 1e3) > 1:
         raise RuntimeError("the noise grid does not hold 1 kHz")
-    restored = logged_value(log, "restored_v")
-    kit_only = logged_value(log, "kit_only_v")
+    restored = read_log_value(logged, "restored_v")
+    kit_only = read_log_value(logged, "kit_only_v")
     print(f"noise_1k_uv = {restored * 1e6:.4g}")
     print(f"noise_1k_kit_uv = {kit_only * 1e6:.4g}")
     print(f"restored_segments = {segments}")
