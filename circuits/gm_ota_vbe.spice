@@ -62,7 +62,8 @@ xco2 drive vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * The pair drives an nfet into a diode unit at vg2, so the amplifier's own output
 * stays at a fixed voltage above vss while vg2 follows the supply. Driving vg2
 * directly needed an input error of 3.5 mv for each volt on the supply.
-* 1 meg of degeneration halves the stage gain and leaves 0.2 v of vds at slow 0 c
+* 1 meg of degeneration halves the stage gain and leaves 0.2 v of vds at slow 0 c;
+* 4/4 puts its vgs near 0.55 v
 xmn out drive nsrc vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrn1 nsrc nstring1 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xrn2 nstring1 nstring2 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
