@@ -9,7 +9,7 @@ CROSSINGS := ss_lowr_cold ff_lowr_hot_lowv ff_highr_hot_lowv sf_cold fs_cold_low
 CROSSING_BENCHES := op psrr stb_core stb_vbe startup
 JOBS ?= 6
 
-.PHONY: setup test pytest signoff op bench layout crossings ramp mismatch clean
+.PHONY: setup test pytest signoff op bench layout crossings ramp mismatch model plots clean
 
 setup:
 	python3 -m pip install -q -r requirements.txt
@@ -55,6 +55,22 @@ ramp:
 mismatch:
 	signoff sim $(CONFIG) op --corner tt --samples 300 --out build/mismatch
 	python3 doc/mismatch.py build/mismatch
+
+# the model's records: Vref over temperature at every corner, over supply and
+# temperature at tt, and its mismatch and noise terms at tt
+MODEL_CORNERS := tt,slow,fast,sf_cold
+MODEL_TEMPERATURES := 0,5,10,15,20,25,30,35,40,45,50,55,60,65,70
+MODEL_SUPPLIES := 1.62,1.71,1.8,1.89,1.98
+
+model:
+	signoff sim $(RECORDS) model_blocks --corner $(MODEL_CORNERS) --at temp=$(MODEL_TEMPERATURES) -j $(JOBS) --out build/model/temperature
+	signoff sim $(RECORDS) model_blocks --corner tt --at vdd=$(MODEL_SUPPLIES) --at temp=$(MODEL_TEMPERATURES) -j $(JOBS) --out build/model/grid
+	signoff sim $(RECORDS) model_terms --corner tt --out build/model/terms
+	python3 doc/model_records.py build/model
+
+# the datasheet's curves from the last sign-off run, make mismatch and make model
+plots:
+	python3 doc/plots.py
 
 clean:
 	rm -rf build

@@ -76,6 +76,8 @@ if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and abs(v(vref) - tran1.vref_se
   setplot noise3
   let kit_only = onoise_spectrum[10]
   echo "kit_only_v = $&kit_only"
+  let restored_spectrum = noise1.onoise_spectrum
+  wrdata noise.dat restored_spectrum onoise_spectrum
 else
   echo "noise: not running"
 end

@@ -24,6 +24,7 @@ if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and abs(v(vref) - tran1.vref_se
   meas ac psrr_100khz_db find rejection at=100k
   echo "psrr_100hz_db = $&psrr_100hz_db"
   echo "psrr_100khz_db = $&psrr_100khz_db"
+  wrdata psrr.dat rejection
 else
   echo "psrr: not running: vref $&v(vref) V, ramp end $&tran1.vref_settled V, dv(r1) $&dv_r1 V"
 end

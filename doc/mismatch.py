@@ -1,4 +1,4 @@
-"""Sigma over mean and its histogram from the folder of a many-sample op run.
+"""Sigma over mean from the folder of a many-sample op run; doc/plots.py draws its histogram.
 
     make mismatch      (signoff sim ... op --samples 300 --out build/mismatch)
 """
@@ -6,10 +6,6 @@
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -25,20 +21,6 @@ def sample_values(folder):
     return np.array([read_log_value(run / "run.log", "vref_mv") for run in runs])
 
 
-def histogram(values, ratio, target):
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.hist(values, bins=24, color="0.55", edgecolor="white")
-    mean = values.mean()
-    axes.axvline(mean, color="black", linewidth=1)
-    for side in (-1, 1):
-        axes.axvline(mean * (1 + side * ratio), color="black", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("Vref (mV)")
-    axes.set_ylabel("samples")
-    axes.set_title(f"{values.size} samples at tt, sigma/mean {ratio:.3%}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(target)
-
-
 def main(folder):
     values = sample_values(Path(folder))
     ratio = sigma_over_mean(values)
@@ -49,7 +31,6 @@ def main(folder):
     print(f"max_mv = {values.max():.3f}")
     print(f"sigma_mean_pct = {ratio * 100:.4f}")
     print(f"interval_95_pct = {low * 100:.4f} to {high * 100:.4f}")
-    histogram(values, ratio, "doc/mismatch.png")
 
 
 if __name__ == "__main__":

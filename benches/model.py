@@ -1,0 +1,585 @@
+"""The model's blocks, simulated at the corner and temperature that sign-off sets, and
+the whole reference at the same point.
+
+    python3 benches/model.py              (a command bench: $SIGNOFF_DIR, _HEADER, _NETLIST)
+    python3 benches/model.py --blocks     the blocks alone, for records over a grid
+    python3 benches/model.py --records    the blocks, then the mismatch and noise terms
+
+Each block is one small deck on the cells of $SIGNOFF_NETLIST, so the drawn cells are
+their extracted netlists exactly as in the other benches.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+from scipy.optimize import brentq
+
+from gainmatch.measure import read_log_value, read_wrdata
+from gainmatch.model import (
+    Kit, Mirror, Pnp, noise_terms, read_blocks, root_sum_square, sigma_terms, silicon, solve, string_sigma, thermal, unit_sigma,
+)
+from noise import restore_noise
+
+HEAD = """gainmatch model: {title}
+.include {header}
+.include {netlist}
+vsupply vdd 0 {vdd}
+"""
+
+PNP = HEAD + """
+* pnp pair at equal emitter currents, mirrors off
+xpnp vdd 0 vdd pnp_ve1 pnp_vr1 pnp_e2 pnp_iptat gm_core
+vpnp_vr1 pnp_vr1 0 0
+vpnp_iptat pnp_iptat 0 0
+iq1 0 q1feed dc 100n
+vq1 q1feed pnp_ve1 0
+fq2 0 pnp_e2 vq1 1
+
+.control
+dc iq1 20n 800n 20n
+wrdata pnp.dat v(pnp_ve1) v(pnp_e2)
+.endc
+.end
+"""
+
+# Strings that carry no current make newton chatter at the kit's abs() in the resistor
+# model, which left tens of microvolts of noise on the pnp curves when this block
+# shared their sweep.
+RESISTORS = HEAD + """
+* output mirror off
+xres vdd 0 vdd res_vr2 res_vref res_vr1 res_e2 gm_outmirror
+vres_vr1 res_vr1 0 {vr1}
+vres_e2 res_e2 0 {e2}
+vres_vr2 res_vr2 0 {vr2}
+vres_vref res_vref 0 {vref}
+
+.control
+op
+let r1 = ({vr1} - {e2}) / -i(vres_vr1)
+let r2 = {vr2} / -i(vres_vr2)
+let r3 = {vref} / -i(vres_vref)
+echo "r1_ohm = $&r1"
+echo "r2_ohm = $&r2"
+echo "r3_ohm = $&r3"
+.endc
+.end
+"""
+
+MIRRORS = HEAD + """
+* both mirrors on one gate sweep, drains at their operating voltages
+vgate gate 0 {vdd}
+xcm vdd 0 gate cm_ve1 cm_vr1 cm_e2 cm_iptat gm_core
+vcm_ve1 cm_ve1 0 {ve1}
+vcm_vr1 cm_vr1 0 {vr1}
+vcm_e2 cm_e2 0 {e2}
+vcm_iptat cm_iptat 0 {vref}
+xom vdd 0 gate om_vr2 om_vref om_vr1 om_e2 gm_outmirror
+vom_vr2 om_vr2 0 {vr2}
+vom_vref om_vref 0 {vref}
+vom_vr1 om_vr1 0 {vr1}
+vom_e2 om_e2 0 {e2}
+
+.control
+dc vgate {gate_low} {vdd} 20m
+wrdata mirrors.dat i(vcm_ve1) i(vcm_vr1) i(vcm_iptat) i(vom_vr2) i(vom_vref)
+
+* every unit is off at the top of the sweep, so the sources carry only the resistors
+let r1_branch = i(vom_vr1)
+let r2_branch = i(vom_vr2)
+let r3_branch = i(vom_vref)
+let top = length(r1_branch) - 1
+let r1 = ({vr1} - {e2}) / -r1_branch[top]
+let r2 = {vr2} / -r2_branch[top]
+let r3 = {vref} / -r3_branch[top]
+echo "r1_ohm = $&r1"
+echo "r2_ohm = $&r2"
+echo "r3_ohm = $&r3"
+.endc
+.end
+"""
+
+DIVIDER = HEAD + """
+* equaliser let go, as after start-up
+xdv vdd 0 dv_ve1 dv_vdiv dv_ready dv_kick gm_divider
+vdv_ve1 dv_ve1 0 {ve1}
+vdv_ready dv_ready 0 0
+vdv_kick dv_kick 0 0
+.nodeset v(xdv.timing)={vdd}
+
+.control
+op
+let idiv = -i(vdv_ve1)
+echo "ve1_v = $&v(dv_ve1)"
+echo "vdiv_v = $&v(dv_vdiv)"
+echo "idiv_a = $&idiv"
+echo "enable_v = $&v(xdv.enable)"
+.endc
+.end
+"""
+
+AMPLIFIERS = HEAD + """
+* each amplifier held by a servo at a set output, as its loop holds it; a sweep
+* of its input is too steep to cross its output only once
+vshift shift 0 0
+
+* error amplifier, its output its own bias as in the loop
+vea_set ea_set shift {vg}
+xea vdd 0 ea_inp ea_inn ea_out ea_out gm_ota_err
+vea_inn ea_inn 0 {ve1}
+eea ea_inp ea_inn ea_set ea_out 100
+
+* vbe amplifier at the core's vg
+vva_set va_set shift {vg2}
+xva vdd 0 va_inp va_inn va_out va_vg va_ready gm_ota_vbe
+vva_inn va_inn 0 {vdiv}
+eva va_inp va_inn va_set va_out 100
+vva_vg va_vg 0 {vg}
+vva_ready va_ready 0 0
+.nodeset v(ea_out)={vg} v(va_out)={vg2}
+
+.control
+dc vshift -150m 150m 25m
+wrdata amplifiers.dat v(ea_inp,ea_inn) v(ea_out) v(va_inp,va_inn) v(va_out)
+.endc
+.end
+"""
+
+CIRCUIT = """gainmatch model: the whole reference at the same point
+.include {header}
+.include {netlist}
+.include {root}/circuits/gm_loop.spice
+.include {root}/circuits/gm_top.spice
+.include {root}/benches/supervisor_input.spice
+
+vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+rsupply supply vdd 100
+xdut vdd 0 vref gm_top
+xinput vref 0 supervisor_input
+
+.control
+tran 0.5u 800u uic
+meas tran vref_end avg v(vref) from=780u to=800u
+meas tran vref_late avg v(vref) from=680u to=700u
+meas tran ve1_end avg v(xdut.xloop.ve1) from=780u to=800u
+meas tran e2_end avg v(xdut.xloop.e2) from=780u to=800u
+meas tran vr1_end avg v(xdut.xloop.vr1) from=780u to=800u
+meas tran vdiv_end avg v(xdut.xloop.vdiv) from=780u to=800u
+meas tran vr2_end avg v(xdut.xloop.vr2) from=780u to=800u
+meas tran vg_end avg v(xdut.vg) from=780u to=800u
+meas tran vg2_end avg v(xdut.vg2) from=780u to=800u
+if abs(vref_end - 0.6) lt 0.018 and abs(vref_end - vref_late) lt 2e-4 * vref_end
+  echo "circuit_vref = $&vref_end"
+  echo "circuit_ve1 = $&ve1_end"
+  echo "circuit_e2 = $&e2_end"
+  echo "circuit_vr1 = $&vr1_end"
+  echo "circuit_vdiv = $&vdiv_end"
+  echo "circuit_vr2 = $&vr2_end"
+  echo "circuit_vg = $&vg_end"
+  echo "circuit_vg2 = $&vg2_end"
+else
+  echo "model: the whole reference has not settled: vref $&vref_end V, 100 us earlier $&vref_late V"
+end
+.endc
+.end
+"""
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Runner:
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = folder
+        self.common = {"header": header, "netlist": netlist, "vdd": vdd, "root": Path.cwd()}
+        (folder / ".spiceinit").write_text(SPICEINIT)
+
+    def run(self, name, template, **values):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(template.format(title=name.replace("_", " "), **{**self.common, **values}))
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        log = self.folder / f"{name}.log"
+        log.write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or re.search(r"^\s*error", log.read_text(), re.IGNORECASE | re.MULTILINE):
+            raise SimulationError(f"ngspice failed on {deck.name}, see {log.name}")
+        return log
+
+
+def first_guess(temperature):
+    # only the currents' first bracket depends on these
+    ve1 = 0.70 - 1.8e-3 * (temperature - 27)
+    return {"ve1": ve1, "vr1": ve1, "e2": ve1 - 0.115, "vr2": ve1 / 2, "vref": 0.6}
+
+
+def mirror_blocks(runner, voltages):
+    runner.run("mirrors", MIRRORS, gate_low=round(runner.common["vdd"] - 1.7, 3), **voltages)
+
+
+def divider_block(runner, ve1):
+    log = runner.run("divider", DIVIDER, ve1=ve1)
+    enable = read_log_value(log, "enable_v")
+    if enable > 0.1:
+        raise SimulationError(f"the divider block's equaliser is still on (enable {enable:.3g} V)")
+
+
+def characterise(runner, temperature):
+    """Every block, each at the operating voltages that the previous ones predict."""
+    guess = first_guess(temperature)
+    runner.run("pnp", PNP)
+    current, (veb1, veb2) = read_wrdata(runner.folder / "pnp.dat", vectors=2)
+    pnp = Pnp(current, veb1, veb2)
+    r1 = read_log_value(runner.run("resistors", RESISTORS, **guess), "r1_ohm")
+
+    # the core alone, with ideal ratios, places ve1, e2 and I2
+    i2 = brentq(lambda i2: i2 * r1 - (pnp.q1(3 * i2) - pnp.q2(i2)), pnp.current[0] * 1.01, pnp.current[-1] / 3.5)
+    ve1 = pnp.q1(3 * i2)
+    voltages = {"ve1": ve1, "vr1": ve1, "e2": pnp.q2(i2), "vr2": ve1 / 2, "vref": 0.6}
+    mirror_blocks(runner, voltages)
+    divider_block(runner, ve1)
+
+    # the amplifiers at the outputs that the mirrors need
+    partial = read_partial(runner.folder)
+    vg, _ = partial["core"].at(i2)
+    vdiv = partial["fraction"] * ve1
+    vg2, _ = partial["output"].at(vdiv / partial["r2"])
+    runner.run("amplifiers", AMPLIFIERS, ve1=ve1, vdiv=vdiv, vg=vg, vg2=vg2)
+    return read_blocks(runner.folder, temperature)
+
+
+def read_partial(folder):
+    gate, (m1, m2, m3, m4, m5) = read_wrdata(folder / "mirrors.dat", vectors=5)
+    core = Mirror(gate, m2 - m2[-1], {"m": np.ones(gate.size), "a1": np.ones(gate.size)})
+    output = Mirror(gate, m4 - m4[-1], {"a2": np.ones(gate.size)})
+    fraction = read_log_value(folder / "divider.log", "vdiv_v") / read_log_value(folder / "divider.log", "ve1_v")
+    return {"core": core, "output": output, "fraction": fraction, "r2": read_log_value(folder / "mirrors.log", "r2_ohm")}
+
+
+# mismatch sensitivities
+
+FET = re.compile(r"^(?P<name>x\S+)\s+(?P<drain>\S+)\s+(?P<gate>\S+)\s+\S+\s+\S+\s+(?P<model>sky130_fd_pr__[np]fet_01v8(?:_lvt)?)\s.*?\bw=(?P<w>[0-9.]+)\s+l=(?P<l>[0-9.]+)")
+
+
+def subcircuit(text, cell):
+    match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise SimulationError(f"no subcircuit {cell}")
+    return match.group(0)
+
+
+def fets(body, models=None):
+    found = []
+    for line in body.splitlines():
+        match = FET.match(line.strip())
+        if match and (models is None or match["model"] in models):
+            found.append((match["name"], match["model"], float(match["w"]), float(match["l"])))
+    if not found:
+        raise SimulationError("no fet found in the subcircuit")
+    return found
+
+
+def shifted(body, cell, device, copy):
+    """The cell renamed, with 1 mV in series with one device's gate."""
+    lines = []
+    for line in body.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            fields[1] = copy
+            line = " ".join(fields)
+        elif fields and fields[0] == device:
+            gate = fields[2]
+            fields[2] = f"{device}_shifted"
+            line = " ".join(fields) + f"\nv{device}_shift {device}_shifted {gate} 1m"
+        lines.append(line)
+    if not any(line.startswith(f"v{device}_shift") for text in lines for line in text.splitlines()):
+        raise SimulationError(f"no device {device} in {cell}")
+    return "\n".join(lines)
+
+
+def sensitivity_deck(root, values):
+    """Every fet of both amplifiers and of the divider's diodes, one copy each."""
+    sources = {cell: subcircuit((root / "circuits" / f"{cell}.spice").read_text(), cell) for cell in ("gm_ota_err", "gm_ota_vbe", "gm_divider")}
+    lvt = {"sky130_fd_pr__pfet_01v8_lvt"}
+    groups = {
+        "vos_err": ("gm_ota_err", fets(sources["gm_ota_err"])),
+        "vos_vbe": ("gm_ota_vbe", fets(sources["gm_ota_vbe"])),
+        "vdiv": ("gm_divider", fets(sources["gm_divider"], lvt)),
+    }
+    cells, instances, probes, nodesets = [], [], [], []
+    for group, (cell, devices) in groups.items():
+        for device in [None] + [device[0] for device in devices]:
+            tag = f"{group}_{device or 'nominal'}"
+            copy = f"{cell}_{device or 'nominal'}"
+            cells.append(shifted(sources[cell], cell, device, copy) if device else sources[cell].replace(f".subckt {cell}", f".subckt {copy}", 1))
+            if group == "vos_err":
+                instances += [
+                    f"x{tag} vdd 0 {tag}_inp {tag}_inn {tag}_out {tag}_out {copy}",
+                    f"v{tag}_inn {tag}_inn 0 {values['ve1']}",
+                    f"e{tag} {tag}_inp {tag}_inn {tag}_set {tag}_out 100",
+                    f"v{tag}_set {tag}_set 0 {values['vg']}",
+                ]
+                probes.append((tag, f"v({tag}_inp) - v({tag}_inn)"))
+                nodesets.append(f"v({tag}_out)={values['vg']}")
+            elif group == "vos_vbe":
+                instances += [
+                    f"x{tag} vdd 0 {tag}_inp {tag}_inn {tag}_out {tag}_vg {tag}_ready {copy}",
+                    f"v{tag}_inn {tag}_inn 0 {values['vdiv']}",
+                    f"e{tag} {tag}_inp {tag}_inn {tag}_set {tag}_out 100",
+                    f"v{tag}_set {tag}_set 0 {values['vg2']}",
+                    f"v{tag}_vg {tag}_vg 0 {values['vg']}",
+                    f"v{tag}_ready {tag}_ready 0 0",
+                ]
+                probes.append((tag, f"v({tag}_inp) - v({tag}_inn)"))
+                nodesets.append(f"v({tag}_out)={values['vg2']}")
+            else:
+                instances += [
+                    f"x{tag} vdd 0 {tag}_ve1 {tag}_vdiv {tag}_ready {tag}_kick {copy}",
+                    f"v{tag}_ve1 {tag}_ve1 0 {values['ve1']}",
+                    f"v{tag}_ready {tag}_ready 0 0",
+                    f"v{tag}_kick {tag}_kick 0 0",
+                ]
+                probes.append((tag, f"v({tag}_vdiv)"))
+                nodesets.append(f"v(x{tag}.timing)={values['vdd']}")
+    control = ["op"] + [line for tag, expression in probes for line in (f"let {tag} = {expression}", f'echo "{tag} = $&{tag}"')]
+    deck = "\n".join(cells + instances + [".nodeset " + " ".join(nodesets), ".control"] + control + [".endc", ".end", ""])
+    return deck, {group: [device for device in devices] for group, (cell, devices) in groups.items()}
+
+
+SENSITIVITIES = HEAD + """
+{body}"""
+
+
+def offset_sigmas(runner, values, kit):
+    """sigma of each amplifier's offset and of vdiv from every fet's threshold draw."""
+    body, groups = sensitivity_deck(Path.cwd(), dict(values, vdd=runner.common["vdd"]))
+    log = runner.run("sensitivities", SENSITIVITIES, body=body)
+    sigmas, shares = {}, {}
+    for group, devices in groups.items():
+        nominal = read_log_value(log, f"{group}_nominal")
+        total = 0.0
+        for name, model, width, length in devices:
+            slope = (read_log_value(log, f"{group}_{name}") - nominal) / 1e-3
+            share = slope * kit.vth_sigma(model, width, length)
+            shares[f"{group}:{name}"] = share
+            total += share * share
+        sigmas[group] = math.sqrt(total)
+    return sigmas, shares
+
+
+def mismatch_sigmas(blocks, solution, kit, amplifier_sigmas, root):
+    """One sigma for each field of the model's Errors, from the kit's figures."""
+    core = (root / "circuits" / "gm_core.spice").read_text()
+    output = (root / "circuits" / "gm_outmirror.spice").read_text()
+    count = lambda pattern, text: len(re.findall(pattern, text, re.MULTILINE))
+    lengths = lambda string: [float(length) for length in re.findall(rf"^x{string}_\d+\s.*?\bl=([0-9.]+)", output, re.MULTILINE)]
+
+    # every string is of the 1.41 um segment, whose body the kit scales by l - 0.0592
+    width = 1.41
+    effective = lambda length: length - 0.0592
+    r1_lengths = lengths("r1")
+    if not r1_lengths or len(set(r1_lengths)) != 1:
+        raise SimulationError("R1 must be a string of equal segments")
+    segment = blocks.r1 / len(r1_lengths)
+    segment_sigma = kit.segment_sigma(width, r1_lengths[0])
+
+    q2_units = count(r"^xq2_\d+\s", core)
+    _, model, unit_width, unit_length = fets(subcircuit(core, "gm_core"))[0]
+    vth = kit.vth_sigma(model, unit_width, unit_length)
+    core_unit = unit_sigma(blocks.core_mirror.conductance(solution.i2), solution.i2, vth, segment, segment_sigma, count(r"^xm2_r\d+\s", core))
+    output_unit = unit_sigma(blocks.output_mirror.conductance(solution.i4), solution.i4, vth, segment, segment_sigma, count(r"^xrd4_\d+\s", output))
+    string = lambda name: string_sigma(lengths(name), lambda length: kit.segment_sigma(width, length), effective)
+    is_sigma = kit.mismatch["sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is"]
+    if q2_units == 0:
+        raise SimulationError("no Q2 unit found in gm_core")
+    return {
+        "is_q1": is_sigma,
+        "is_q2": is_sigma / math.sqrt(q2_units),
+        "unit_m1": core_unit / math.sqrt(count(r"^xm1[a-z]\s", core)),
+        "unit_m2": core_unit,
+        "unit_m3": core_unit,
+        "unit_m4": output_unit,
+        "unit_m5": output_unit,
+        "r1": string("r1"),
+        "r2": string("r2"),
+        "r3": string("r3"),
+        **amplifier_sigmas,
+    }
+
+
+NOISE = HEAD + """
+.param noise_restore=1
+
+* each amplifier held at its loop's output, with the noise source in series with inp
+vea_inn ea_inn 0 {ve1}
+eea ea_servo ea_inn ea_set ea_out 100
+vea_noise ea_inp ea_servo dc 0 ac 1
+vea_set ea_set 0 {vg}
+xea vdd 0 ea_inp ea_inn ea_out ea_out gm_ota_err
+vva_inn va_inn 0 {vdiv}
+eva va_servo va_inn va_set va_out 100
+vva_noise va_inp va_servo dc 0 ac 1
+vva_set va_set 0 {vg2}
+vva_vg va_vg 0 {vg}
+vva_ready va_ready 0 0
+xva vdd 0 va_inp va_inn va_out va_vg va_ready gm_ota_vbe
+
+* divider with ve1 held, and its load, the vbe amplifier's inn
+xdv vdd 0 dv_ve1 dv_vdiv dv_ready dv_kick gm_divider
+vdv_ve1 dv_ve1 0 {ve1} ac 1
+vdv_ready dv_ready 0 0
+vdv_kick dv_kick 0 0
+xdvload vdd 0 dv_vdiv dv_vdiv dvload_out va_vg dvload_ready gm_ota_vbe
+vdvload_ready dvload_ready 0 0
+
+* one unit of each mirror at its operating gate; a 1 ohm transresistance reads its current
+vcm_gate cm_gate 0 {vg} ac 1
+xcm vdd 0 cm_gate cm_ve1 cm_vr1 cm_e2 cm_iptat gm_core
+vcm_ve1 cm_ve1 0 {ve1}
+vcm_vr1 cm_vr1 0 {ve1}
+vcm_e2 cm_e2 0 {e2}
+vcm_iptat cm_iptat 0 {vref}
+hcm cm_current 0 vcm_iptat 1
+vom_gate om_gate 0 {vg2} ac 1
+xom vdd 0 om_gate om_vr2 om_vref om_vr1 om_e2 gm_outmirror
+vom_vr2 om_vr2 0 {vdiv}
+vom_vref om_vref 0 {vref}
+vom_vr1 om_vr1 0 {ve1}
+vom_e2 om_e2 0 {e2}
+hom om_current 0 vom_vref 1
+.nodeset v(ea_out)={vg} v(va_out)={vg2} v(xdv.timing)={vdd}
+
+.control
+op
+noise v(ea_out) vea_noise dec 10 100 10k
+setplot noise1
+let at_hz = frequency[10]
+let density = inoise_spectrum[10]
+echo "density_error_amplifier_hz = $&at_hz"
+echo "density_error_amplifier = $&density"
+noise v(va_out) vva_noise dec 10 100 10k
+setplot noise3
+let density = inoise_spectrum[10]
+echo "density_vbe_amplifier = $&density"
+noise v(dv_vdiv) vdv_ve1 dec 10 100 10k
+setplot noise5
+let density = onoise_spectrum[10]
+echo "density_divider = $&density"
+noise v(cm_current) vcm_gate dec 10 100 10k
+setplot noise7
+let density = onoise_spectrum[10]
+echo "density_core_unit = $&density"
+noise v(om_current) vom_gate dec 10 100 10k
+setplot noise9
+let density = onoise_spectrum[10]
+echo "density_output_unit_and_r3 = $&density"
+.endc
+.end
+"""
+
+
+def noise_densities(runner, values, solution, temperature):
+    netlist, segments = restore_noise(Path(runner.common["netlist"]).read_text())
+    if segments == 0:
+        raise SimulationError("no res_xhigh_po segment found in the netlist")
+    restored = runner.folder / "restored.spice"
+    restored.write_text(netlist)
+    log = runner.run("noise", NOISE, **values, netlist=restored)
+    if abs(read_log_value(log, "density_error_amplifier_hz") - 1e3) > 1:
+        raise SimulationError("the noise grid does not hold 1 kHz")
+    densities = {name: read_log_value(log, f"density_{name}") for name in ("error_amplifier", "vbe_amplifier", "divider", "core_unit")}
+
+    # the held vref also takes R3's own noise current, which the model counts apart
+    output = read_log_value(log, "density_output_unit_and_r3") ** 2 - thermal(solution.r3, temperature) / solution.r3**2
+    if output <= 0:
+        raise SimulationError("the output unit's noise is below R3's alone")
+    densities["output_unit"] = math.sqrt(output)
+    return densities
+
+
+def circuit(runner):
+    log = runner.run("circuit", CIRCUIT)
+    names = ("vref", "ve1", "e2", "vr1", "vdiv", "vr2", "vg", "vg2")
+    return {name: read_log_value(log, f"circuit_{name}") for name in names}
+
+
+def records(runner, blocks, model, kit, temperature):
+    """Mismatch and noise terms, too slow for every corner of sign-off."""
+    values = {"ve1": model.veb1, "e2": model.veb2, "vdiv": model.vdiv, "vg": model.vg, "vg2": model.vg2, "vref": model.vref}
+    amplifier_sigmas, _ = offset_sigmas(runner, values, kit)
+    sigmas = mismatch_sigmas(blocks, model, kit, amplifier_sigmas, Path.cwd())
+    terms, nominal = sigma_terms(blocks, sigmas)
+    for name, term in terms.items():
+        print(f"sigma_{name}_pct = {100 * term / nominal:.4f}")
+    print(f"sigma_mean_pct = {100 * root_sum_square(terms.values()) / nominal:.4f}")
+
+    densities = noise_densities(runner, values, model, temperature)
+    resistances = (blocks.pnp.slope(blocks.pnp.veb1, model.i1) / model.i1, blocks.pnp.slope(blocks.pnp.veb2, model.i2) / model.i2)
+    noise = noise_terms(model, densities, resistances, temperature)
+    for name, term in noise.items():
+        print(f"noise_{name.replace(' ', '_')}_uv = {term * 1e6:.4f}")
+    print(f"noise_1k_uv = {root_sum_square(noise.values()) * 1e6:.4f}")
+
+
+def main(arguments):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    runner = Runner(folder, header, os.environ["SIGNOFF_NETLIST"], vdd)
+    kit = Kit.from_header(header)
+
+    blocks = characterise(runner, temperature)
+    model = solve(blocks)
+    predicted = silicon(blocks, kit.tc1, kit.tc2, kit.tnom)
+
+    print(f"vref_mv = {model.vref * 1e3:.4f}")
+    print(f"vref_silicon_mv = {predicted.vref * 1e3:.4f}")
+    print(f"dv_mv = {model.dv * 1e3:.4f}")
+    print(f"veb1_mv = {model.veb1 * 1e3:.4f}")
+    print(f"ptat_mv = {model.ptat * 1e3:.4f}")
+    print(f"ctat_mv = {model.ctat * 1e3:.4f}")
+    print(f"vos_err_uv = {model.vos_err * 1e6:.2f}")
+    print(f"vos_vbe_uv = {model.vos_vbe * 1e6:.2f}")
+    print(f"ratio_m = {model.m:.5f}")
+    print(f"ratio_a1 = {model.a1:.5f}")
+    print(f"ratio_a2 = {model.a2:.5f}")
+    print(f"fraction = {blocks.fraction:.5f}")
+    print(f"idiv_na = {blocks.divider_current * 1e9:.4f}")
+    print(f"i2_na = {model.i2 * 1e9:.3f}")
+    print(f"r1_mohm = {model.r1 * 1e-6:.5f}")
+    print(f"r2_mohm = {model.r2 * 1e-6:.5f}")
+    print(f"r3_mohm = {model.r3 * 1e-6:.5f}")
+    print(f"vg_mv = {model.vg * 1e3:.2f}")
+    print(f"vg2_mv = {model.vg2 * 1e3:.2f}")
+
+    if "--records" in arguments:
+        records(runner, blocks, model, kit, temperature)
+    if "--blocks" in arguments or "--records" in arguments:
+        return
+
+    whole = circuit(runner)
+    print(f"circuit_vref_mv = {whole['vref'] * 1e3:.4f}")
+    print(f"circuit_dv_mv = {(whole['ve1'] - whole['e2']) * 1e3:.4f}")
+    print(f"circuit_veb1_mv = {whole['ve1'] * 1e3:.4f}")
+    print(f"circuit_vdiv_mv = {whole['vdiv'] * 1e3:.4f}")
+    print(f"circuit_vos_err_uv = {(whole['vr1'] - whole['ve1']) * 1e6:.2f}")
+    print(f"circuit_vos_vbe_uv = {(whole['vr2'] - whole['vdiv']) * 1e6:.2f}")
+    print(f"circuit_vg_mv = {whole['vg'] * 1e3:.2f}")
+    print(f"circuit_vg2_mv = {whole['vg2'] * 1e3:.2f}")
+    print(f"vref_error_mv = {abs(model.vref - whole['vref']) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (KeyError, OSError, ValueError, RuntimeError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
