@@ -164,16 +164,18 @@ xdut vdd 0 vref gm_top
 xinput vref 0 supervisor_input
 
 .control
-tran 0.5u 800u uic
-meas tran vref_end avg v(vref) from=780u to=800u
-meas tran vref_late avg v(vref) from=680u to=700u
-meas tran ve1_end avg v(xdut.xloop.ve1) from=780u to=800u
-meas tran e2_end avg v(xdut.xloop.e2) from=780u to=800u
-meas tran vr1_end avg v(xdut.xloop.vr1) from=780u to=800u
-meas tran vdiv_end avg v(xdut.xloop.vdiv) from=780u to=800u
-meas tran vr2_end avg v(xdut.xloop.vr2) from=780u to=800u
-meas tran vg_end avg v(xdut.vg) from=780u to=800u
-meas tran vg2_end avg v(xdut.vg2) from=780u to=800u
+* twice the op bench's run, because the divider's last fraction of a millivolt still
+* drains at 800 us at 0 C and the comparison wants the settled value
+tran 0.5u 1.6m uic
+meas tran vref_end avg v(vref) from=1.58m to=1.6m
+meas tran vref_late avg v(vref) from=1.48m to=1.5m
+meas tran ve1_end avg v(xdut.xloop.ve1) from=1.58m to=1.6m
+meas tran e2_end avg v(xdut.xloop.e2) from=1.58m to=1.6m
+meas tran vr1_end avg v(xdut.xloop.vr1) from=1.58m to=1.6m
+meas tran vdiv_end avg v(xdut.xloop.vdiv) from=1.58m to=1.6m
+meas tran vr2_end avg v(xdut.xloop.vr2) from=1.58m to=1.6m
+meas tran vg_end avg v(xdut.vg) from=1.58m to=1.6m
+meas tran vg2_end avg v(xdut.vg2) from=1.58m to=1.6m
 if abs(vref_end - 0.6) lt 0.018 and abs(vref_end - vref_late) lt 2e-4 * vref_end
   echo "circuit_vref = $&vref_end"
   echo "circuit_ve1 = $&ve1_end"

@@ -79,12 +79,12 @@ def mismatch_plot(samples, model, target):
         raise MeasurementError("the model's terms hold no sigma_mean_pct")
     predicted = terms["sigma_mean_pct"] / 100
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.hist(values, bins=24, density=True, color="0.7", edgecolor="white", label=f"{values.size} samples, {ratio:.3%}")
+    axes.hist(values, bins=24, density=True, color="0.7", edgecolor="white", label=f"{values.size} samples, {100 * ratio:.4f} %")
     mean = values.mean()
     grid = np.linspace(values.min(), values.max(), 200)
     sigma = predicted * mean
     density = np.exp(-0.5 * ((grid - mean) / sigma) ** 2) / (sigma * np.sqrt(2 * np.pi))
-    axes.plot(grid, density, color="black", linewidth=1, label=f"model, {predicted:.3%}")
+    axes.plot(grid, density, color="black", linewidth=1, label=f"model, {100 * predicted:.4f} %")
     axes.set_xlabel("Vref at tt (mV)")
     axes.set_ylabel("density (1/mV)")
     axes.legend(fontsize=7)
