@@ -18,7 +18,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import numpy as np
 from scipy.optimize import brentq
 
 from gainmatch.measure import read_log_value, read_wrdata
@@ -126,26 +125,28 @@ echo "enable_v = $&v(xdv.enable)"
 
 AMPLIFIERS = HEAD + """
 * each amplifier held by a servo at a set output, as its loop holds it; a sweep
-* of its input is too steep to cross its output only once
+* of its input is too steep to cross its output only once. A servo gain of 100 and
+* steps of 25 mV let newton fall onto a false root of the error amplifier, whose
+* output is its own bias, at sf_cold and 0 c.
 vshift shift 0 0
 
 * error amplifier, its output its own bias as in the loop
 vea_set ea_set shift {vg}
 xea vdd 0 ea_inp ea_inn ea_out ea_out gm_ota_err
 vea_inn ea_inn 0 {ve1}
-eea ea_inp ea_inn ea_set ea_out 100
+eea ea_inp ea_inn ea_set ea_out 10
 
 * vbe amplifier at the core's vg
 vva_set va_set shift {vg2}
 xva vdd 0 va_inp va_inn va_out va_vg va_ready gm_ota_vbe
 vva_inn va_inn 0 {vdiv}
-eva va_inp va_inn va_set va_out 100
+eva va_inp va_inn va_set va_out 10
 vva_vg va_vg 0 {vg}
 vva_ready va_ready 0 0
 .nodeset v(ea_out)={vg} v(va_out)={vg2}
 
 .control
-dc vshift -150m 150m 25m
+dc vshift -150m 150m 10m
 wrdata amplifiers.dat v(ea_inp,ea_inn) v(ea_out) v(va_inp,va_inn) v(va_out)
 .endc
 .end
@@ -248,21 +249,14 @@ def characterise(runner, temperature):
     mirror_blocks(runner, voltages)
     divider_block(runner, ve1)
 
-    # the amplifiers at the outputs that the mirrors need
-    partial = read_partial(runner.folder)
-    vg, _ = partial["core"].at(i2)
-    vdiv = partial["fraction"] * ve1
-    vg2, _ = partial["output"].at(vdiv / partial["r2"])
+    # the amplifiers at the outputs that the mirrors need for these currents
+    gate, (_, m2, _, m4, _) = read_wrdata(runner.folder / "mirrors.dat", vectors=5)
+    vdiv = read_log_value(runner.folder / "divider.log", "vdiv_v")
+    r2 = read_log_value(runner.folder / "mirrors.log", "r2_ohm")
+    vg, _ = Mirror(gate, m2 - m2[-1], {}).at(i2)
+    vg2, _ = Mirror(gate, m4 - m4[-1], {}).at(vdiv / r2)
     runner.run("amplifiers", AMPLIFIERS, ve1=ve1, vdiv=vdiv, vg=vg, vg2=vg2)
     return read_blocks(runner.folder, temperature)
-
-
-def read_partial(folder):
-    gate, (m1, m2, m3, m4, m5) = read_wrdata(folder / "mirrors.dat", vectors=5)
-    core = Mirror(gate, m2 - m2[-1], {"m": np.ones(gate.size), "a1": np.ones(gate.size)})
-    output = Mirror(gate, m4 - m4[-1], {"a2": np.ones(gate.size)})
-    fraction = read_log_value(folder / "divider.log", "vdiv_v") / read_log_value(folder / "divider.log", "ve1_v")
-    return {"core": core, "output": output, "fraction": fraction, "r2": read_log_value(folder / "mirrors.log", "r2_ohm")}
 
 
 # mismatch sensitivities
@@ -325,7 +319,7 @@ def sensitivity_deck(root, values):
                 instances += [
                     f"x{tag} vdd 0 {tag}_inp {tag}_inn {tag}_out {tag}_out {copy}",
                     f"v{tag}_inn {tag}_inn 0 {values['ve1']}",
-                    f"e{tag} {tag}_inp {tag}_inn {tag}_set {tag}_out 100",
+                    f"e{tag} {tag}_inp {tag}_inn {tag}_set {tag}_out 10",
                     f"v{tag}_set {tag}_set 0 {values['vg']}",
                 ]
                 probes.append((tag, f"v({tag}_inp) - v({tag}_inn)"))
@@ -334,7 +328,7 @@ def sensitivity_deck(root, values):
                 instances += [
                     f"x{tag} vdd 0 {tag}_inp {tag}_inn {tag}_out {tag}_vg {tag}_ready {copy}",
                     f"v{tag}_inn {tag}_inn 0 {values['vdiv']}",
-                    f"e{tag} {tag}_inp {tag}_inn {tag}_set {tag}_out 100",
+                    f"e{tag} {tag}_inp {tag}_inn {tag}_set {tag}_out 10",
                     f"v{tag}_set {tag}_set 0 {values['vg2']}",
                     f"v{tag}_vg {tag}_vg 0 {values['vg']}",
                     f"v{tag}_ready {tag}_ready 0 0",
@@ -421,12 +415,12 @@ NOISE = HEAD + """
 
 * each amplifier held at its loop's output, with the noise source in series with inp
 vea_inn ea_inn 0 {ve1}
-eea ea_servo ea_inn ea_set ea_out 100
+eea ea_servo ea_inn ea_set ea_out 10
 vea_noise ea_inp ea_servo dc 0 ac 1
 vea_set ea_set 0 {vg}
 xea vdd 0 ea_inp ea_inn ea_out ea_out gm_ota_err
 vva_inn va_inn 0 {vdiv}
-eva va_servo va_inn va_set va_out 100
+eva va_servo va_inn va_set va_out 10
 vva_noise va_inp va_servo dc 0 ac 1
 vva_set va_set 0 {vg2}
 vva_vg va_vg 0 {vg}

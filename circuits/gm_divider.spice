@@ -88,8 +88,10 @@ xrel28 eqdown27 eqdown28 vss sky130_fd_pr__res_xhigh_po_0p35 l=135
 xrel29 eqdown28 eqdown29 vss sky130_fd_pr__res_xhigh_po_0p35 l=135
 xrel30 eqdown29 eqbottom vss sky130_fd_pr__res_xhigh_po_0p35 l=135
 * the midpoint switch carries only the correction current and opens first, so its
-* rising resistance never unbalances the string; the foot switch then stops the string
-xsm midpoint enable vdiv vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* rising resistance never unbalances the string; the foot switch then stops the string.
+* l=0.5 halves the channel charge it leaves on vdiv as it opens: at l=1 that charge left
+* vdiv 0.88 mv low at sf, 1.98 v and 0 c, to drain over milliseconds.
+xsm midpoint enable vdiv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * the switch's junction on vdiv leaks towards vss; an off pfet drain from ve1 mirrors
 * it, since each picoamp moves vdiv by 0.8 mv at slow 0 c
 xsd vdiv ve1 ve1 ve1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
