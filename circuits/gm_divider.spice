@@ -90,7 +90,8 @@ xrel30 eqdown29 eqbottom vss sky130_fd_pr__res_xhigh_po_0p35 l=135
 * the midpoint switch carries only the correction current and opens first, so its
 * rising resistance never unbalances the string; the foot switch then stops the string.
 * l=0.5 halves the channel charge it leaves on vdiv as it opens: at l=1 that charge left
-* vdiv 0.88 mv low at sf, 1.98 v and 0 c, to drain over milliseconds.
+* vdiv 0.88 mv low at sf, 1.98 v and 0 c, to drain over milliseconds
+
 xsm midpoint enable vdiv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * the switch's junction on vdiv leaks towards vss; an off pfet drain from ve1 mirrors
 * it, since each picoamp moves vdiv by 0.8 mv at slow 0 c
@@ -151,13 +152,17 @@ xmr timing kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xct timing vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xct2 timing vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * inverter; the stacked pull-down and the cap on enable slow its fall so that the
-* switches' channel charge drains through the string
+* switches' channel charge drains through the string. With the shorter midpoint switch
+* alone, the share of ve1's step left vdiv 0.93 mv high at sf_cold and 70 c; six in the
+* stack and 30 by 30 of mim bring it to 0.59 mv.
 xip enable timing vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xin1 enable timing pulldown1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xin2 pulldown1 timing pulldown2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xin3 pulldown2 timing pulldown3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xin4 pulldown3 timing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xce enable vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xin4 pulldown3 timing pulldown4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xin5 pulldown4 timing pulldown5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xin6 pulldown5 timing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xce enable vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ve1 rises about 2 mv when the string lets go; this cap sets the share vdiv takes
 xcl1 vdiv vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13

@@ -274,6 +274,7 @@ def resistor_scale(temperature, tc1, tc2, tnom=25.0):
 
 
 def solve(blocks, scale=1.0, errors=None):
+    """The equations' solution, with every resistor scaled and one draw of errors."""
     errors = errors or Errors()
     pnp = blocks.pnp
     r1 = blocks.r1 * scale * (1 + errors.r1)
