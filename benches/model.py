@@ -104,13 +104,18 @@ echo "r3_ohm = $&r3"
 .end
 """
 
+# The timer is a latch, whose .op found a false root of the leak string at fast and 5 C
+# (timing at -1.1 V) with the equaliser on. A copy of the cell with enable as a port is
+# held let go, as after start-up.
 DIVIDER = HEAD + """
+{divider}
+
 * equaliser let go, as after start-up
-xdv vdd 0 dv_ve1 dv_vdiv dv_ready dv_kick gm_divider
+xdv vdd 0 dv_ve1 dv_vdiv dv_ready dv_kick dv_enable gm_divider_let_go
 vdv_ve1 dv_ve1 0 {ve1}
 vdv_ready dv_ready 0 0
 vdv_kick dv_kick 0 0
-.nodeset v(xdv.timing)={vdd}
+vdv_enable dv_enable 0 0
 
 .control
 op
@@ -118,7 +123,7 @@ let idiv = -i(vdv_ve1)
 echo "ve1_v = $&v(dv_ve1)"
 echo "vdiv_v = $&v(dv_vdiv)"
 echo "idiv_a = $&idiv"
-echo "enable_v = $&v(xdv.enable)"
+echo "enable_v = $&v(dv_enable)"
 .endc
 .end
 """
@@ -146,7 +151,7 @@ vva_ready va_ready 0 0
 .nodeset v(ea_out)={vg} v(va_out)={vg2}
 
 .control
-dc vshift -150m 150m 10m
+dc vshift -150m 150m {step}
 wrdata amplifiers.dat v(ea_inp,ea_inn) v(ea_out) v(va_inp,va_inn) v(va_out)
 .endc
 .end
@@ -228,7 +233,12 @@ def mirror_blocks(runner, voltages):
 
 
 def divider_block(runner, ve1):
-    log = runner.run("divider", DIVIDER, ve1=ve1)
+    body = subcircuit(Path(runner.common["netlist"]).read_text(), "gm_divider")
+    header, rest = body.split("\n", 1)
+    if header.split()[1:] != ["gm_divider", "vdd", "vss", "ve1", "vdiv", "ready", "kick"]:
+        raise SimulationError(f"gm_divider has other ports than the model expects: {header}")
+    divider = f"{header.replace('gm_divider', 'gm_divider_let_go', 1)} enable\n{rest}"
+    log = runner.run("divider", DIVIDER, ve1=ve1, divider=divider)
     enable = read_log_value(log, "enable_v")
     if enable > 0.1:
         raise SimulationError(f"the divider block's equaliser is still on (enable {enable:.3g} V)")
@@ -255,8 +265,19 @@ def characterise(runner, temperature):
     r2 = read_log_value(runner.folder / "mirrors.log", "r2_ohm")
     vg, _ = Mirror(gate, m2 - m2[-1], {}).at(i2)
     vg2, _ = Mirror(gate, m4 - m4[-1], {}).at(vdiv / r2)
-    runner.run("amplifiers", AMPLIFIERS, ve1=ve1, vdiv=vdiv, vg=vg, vg2=vg2)
+    amplifier_block(runner, ve1=ve1, vdiv=vdiv, vg=vg, vg2=vg2)
     return read_blocks(runner.folder, temperature)
+
+
+def amplifier_block(runner, **values):
+    # gmin stepping can fail at one point of the servo sweep (tt, 65 C, 10 mV steps), and
+    # other steps pass there; the second and last try takes 5 mV
+    try:
+        runner.run("amplifiers", AMPLIFIERS, step="10m", **values)
+    except SimulationError as error:
+        print(f"model: {error}; trying 5 mV steps", file=sys.stderr)
+        (runner.folder / "amplifiers.log").rename(runner.folder / "amplifiers_10mv.log")
+        runner.run("amplifiers", AMPLIFIERS, step="5m", **values)
 
 
 # mismatch sensitivities
