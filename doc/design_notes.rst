@@ -110,7 +110,9 @@ pair, which flows only while that loop regulates, against a 30 MOhm leak that ho
 the threshold at the few nanoamps of a loop at its limit. It mends every dip, but the 10 ms
 ramp at slow still leaves vdiv 1.07 mV off 2 ms after the ramp, because the amplifier's output
 winds up on its 10 pF while the loop is at its limit and overshoots after the equaliser has let
-go. That case stays open in the pending list with these three attempts. A keeper makes the
+go. That case stays open in the pending list with these three attempts. With the divider's
+shorter midpoint switch and slower enable (below) the same ramp leaves vdiv 0.96 mV off and
+Vref 0.157 % high. A keeper makes the
 run-out timer a latch, because without one the operating point settled half way with the
 equaliser partly on and Vref 3 mV low. The start-up cell's kick empties the timer whenever the
 core current collapses.
@@ -179,3 +181,78 @@ The following cost time while the three cells were drawn.
   is then only LVS's reference. The circuit fault is now a lower divider piece with its well on
   vdd, in a cell that stays schematic; the layout fault is a Q2 emitter left open in the
   layout script, caught by LVS.
+
+Model
+-----
+
+The pnp block first shared its deck with the resistor block, whose strings carry no current
+while M4 and M5 are off. Newton chattered at the abs() in the kit's resistor model, and the
+sweep of the pnp currents came out with tens of microvolts of alternating error. At tt and
+65 C that put the model's dV 0.4 mV high and its Vref 0.8 mV off a smooth curve. The two blocks
+now have decks of their own, and the model refuses a pnp curve whose slope in ln(current)
+jumps by more than 2 % between neighbouring points.
+
+A sweep of each amplifier's input crossed the wanted output several times, because the gain
+is in the thousands and the solution jitters by more than a step of the sweep. Each amplifier
+is now held by a servo (an ideal VCVS from its output back to its input) at a set of outputs
+around the one that its loop needs, and the offset is read as a function of that output. With
+a servo gain of 100 and steps of 25 mV, one point of the error amplifier's sweep at sf_cold
+and 0 C fell onto a false root (120 mV of input with the output in mid-range), since the
+amplifier's output is also its own bias. The model refused the curve and the bench gave no
+figure. A gain of 10 and steps of 10 mV solve every point.
+
+The divider block's .op found a false root at fast and 5 C, with the timer's node at -1.1 V,
+the end of its leak string at 17.7 V and the equaliser on, so the block refused it. The timer
+is a latch and has no single DC state, and neither nodesets nor a sweep of the supply from
+zero moved the solution. The block now simulates a copy of gm_divider whose enable is a port,
+held low as after start-up. At tt and 27 C it gives the same fraction and current as before.
+
+In the same record, one point of the servo sweep at tt and 65 C failed in gmin stepping, while
+steps of 5 mV and 20 mV passed there. The bench tries the sweep once more with 5 mV steps and
+says so on its error output, and fails if that try fails too.
+
+With the resistors' coefficient put back at 70 C, I2 rises by about 12 % and vg and vg2 move
+by some tens of millivolts, beyond the first servo range of 40 mV. The servo now covers
+150 mV either side.
+
+The first estimate of the noise drove I2 through R1 plus Q2's emitter resistance. M1 carries
+three times I2, so Q1 and Q2 move together and the emitter resistances cancel. A known-answer
+test of an offset in series with R1 caught it.
+
+The model's sigma/mean (0.366 %) lies inside the 95 % intervals of both 300-sample runs
+(0.323 to 0.379 % and 0.345 to 0.405 %). Its noise is 5 % under the noise bench, which leaves out the loops' finite gain
+at 1 kHz and the noise of the bias chains.
+
+The circuit fault that the model catches is a divider hung on vr1 instead of ve1. Both sit at
+VEB1, so every operating point looks right, but the divider's current then flows through M2,
+and M3 copies it into vref. At fast and 70 C, where the divider draws 2.2 nA, Vref rises by
+6.8 mV and the model, whose divider block hangs on ve1 as drawn, is 6.8 mV off (limit 3 mV).
+The vref rows do not see it (604.9 mV at fast, within 582 to 618 mV).
+
+The model bench first ran the whole reference for 800 us, as the op bench does. With the fault
+in, Vref at tt and 0 C still moved by 0.15 mV in the last 100 us, so that run gave no figure,
+and signoff counts a row without a figure as an error, not as a catch. The divider's last
+fraction of a millivolt also drained after 800 us in the good circuit (0.46 mV of the model's
+error at sf_cold and 70 C). The whole reference now runs for 1.6 ms in the model bench.
+
+The crossing at sf, 1.98 V and 0 C gave no start-up figure: Vref settled 0.84 mV under its
+.op value. A run of 700 us showed vdiv on the string's midpoint until the equaliser let go,
+0.36 mV above ve1/2 and still settling at 320 us. While enable fell (325 to 335 us) both the
+midpoint and vdiv were pulled down, to -1.06 and -0.75 mV, by the midpoint switch's channel
+and overlap charge, and vdiv kept -0.75 mV once the switch was open. ve1 then rose by 1.5 mV
+as the string stopped drawing its 15 nA, and vdiv took close to half of it. The lvt divider
+drains the rest at about 0.1 mV/ms at 0 C. These changes were tried:
+
+- enable falling more slowly (two 30 by 30 MIMs on enable in place of one 20 by 20) left Vref
+  0.82 mV under the .op value at 800 us at the crossing;
+- one 30 by 30 MIM and a pull-down stack of six in place of four left it 0.87 mV under;
+- a midpoint switch of L = 0.5 um in place of 1 um, which halves its channel charge, brought
+  vdiv within 0.30 mV of ve1/2 at 500 us at the crossing, but at sf_cold and 70 C, where the
+  switch's charge had offset the share of ve1's step, vdiv was left 0.93 mV high and Vref
+  ended 0.74 mV above its .op value, so the start-up bench gave no figure there;
+- the short switch with one 30 by 30 MIM and a stack of six meets every row at every corner,
+  at all eight crossings and after every supply dip: vdiv within 0.59 mV of ve1/2 at 500 us
+  (sf_cold, 70 C) and within 0.37 mV at the crossing.
+
+The string's impedance at the midpoint (about 13 MOhm) is too high for a slower edge alone to
+drain the switch's charge. The divider now has the short switch and the slower edge.

@@ -1,15 +1,15 @@
 Records of the long runs
 ========================
 
-These runs are too long or too many for CI. Each is a make target, run once on the commit
-named below, with gm_core, gm_ota_err and gm_outmirror extracted from their layouts (C only)
+These runs are too long or too many for CI. Each is a make target, run on the commit named
+with it (52fe798 and 50d3988 hold the same circuits; 50d3988 changed only the model bench), with gm_core, gm_ota_err and gm_outmirror extracted from their layouts (C only)
 and the other cells as schematics. Failures are recorded as they came out.
 
 Crossings
 ---------
 
 ``make crossings`` ran op, psrr, stb_core, stb_vbe and startup at each crossing of the
-specification's ranges, on commit fec42d4. The stability and start-up benches run at 0 C and
+specification's ranges, on commit 52fe798. The stability and start-up benches run at 0 C and
 70 C at every crossing, and their two figures are given in that order. The start-up figure is
 the time to 1 % from a 10 us supply ramp.
 
@@ -25,7 +25,7 @@ the time to 1 % from a 10 us supply ramp.
      - VBE loop phase margin (deg)
      - start-up (us)
    * - ss, low R and C, 1.62 V, 0 C
-     - 600.12
+     - 600.25
      - 1.404
      - 58.4
      - 61.0, 61.0
@@ -49,13 +49,13 @@ the time to 1 % from a 10 us supply ramp.
      - 69.2, 66.2
      - 293.2, 213.7
    * - sf, 1.62 V, 0 C (the sf_cold corner of sign-off)
-     - 599.02
+     - 599.17
      - 1.192
      - 57.5
      - 61.4, 61.5
      - 36.5, 38.5
      - 68.1, 66.0
-     - 247.4, 185.9
+     - 247.4, 186.0
    * - fs, 1.62 V, 0 C
      - 600.04
      - 1.192
@@ -63,15 +63,15 @@ the time to 1 % from a 10 us supply ramp.
      - 61.6, 61.7
      - 38.1, 38.9
      - 66.1, 63.4
-     - 243.1, 180.5
+     - 243.0, 180.5
    * - sf, 1.98 V, 70 C
-     - 597.52
+     - 597.81
      - 1.324
      - 61.9
      - 61.0, 61.2
      - 38.8, 39.3
      - 67.7, 65.6
-     - no figure at 0 C (see below), 173.7 at 70 C
+     - 233.4, 179.4
    * - fs, 1.98 V, 70 C
      - 597.90
      - 1.322
@@ -81,67 +81,83 @@ the time to 1 % from a 10 us supply ramp.
      - 65.8, 63.2
      - 232.0, 173.7
    * - ss, high R and C, 1.62 V, 70 C
-     - 598.70
+     - 598.78
      - 1.144
      - 63.6
      - 61.8, 62.0
      - 37.6, 38.7
      - 70.1, 67.8
-     - 314.6, 234.5
+     - 314.6, 234.6
 
-Every crossing starts and meets the rows of the specification. The supply current of
-1.546 uA at ff with low R at 1.62 V and 70 C is above the 1.5 uA that the specification sets at
-tt, 1.8 V and 27 C only. The headroom margins stay at least 205 mV (vg above the error pair's
-source), 287 mV (VBE tail) and 220 mV (VBE output nfet), all at sf and 0 C.
-
-Missed: sf at 1.98 V and 0 C (the 0 C end of the sf, 1.98 V crossing). Vref is within 1 % from
-about 300 us, but it settles at 598.25 mV, 0.84 mV under the .op value, with vdiv 0.88 mV under
-ve1/2 at 500 us and draining slowly. The start-up bench therefore gives no figure, because its trace
-must end within 0.1 % of the .op value.
+Every crossing starts and meets the rows of the specification, the sf crossing at 1.98 V and
+0 C included (vdiv within 0.37 mV of ve1/2 at 500 us). On commit fec42d4, with the longer
+midpoint switch in the divider, that case settled 0.84 mV under its .op value and the start-up
+bench gave no figure. The supply current of 1.546 uA at ff with low R at 1.62 V and 70 C is
+above the 1.5 uA that the specification sets at tt, 1.8 V and 27 C only. The headroom margins
+stay at least 210 mV (vg above the error pair's source), 287 mV (VBE tail) and 223 mV (VBE
+output nfet), all at sf and 0 C.
 
 Mismatch
 --------
 
 ``make mismatch`` ran the op bench at tt with 300 fixed-seed mismatch samples (seeds 1 to 300,
-signoff's sample numbering) on commit fec42d4. Every sample gave a figure from the settled end
-of its transient.
+signoff's sample numbering), on commit fec42d4 and again on commit 52fe798. Every sample gave
+a figure from the settled end of its transient.
 
 .. list-table::
    :header-rows: 1
 
-   * - samples
+   * - commit
+     - samples
      - mean (mV)
      - least and greatest (mV)
      - sigma/mean
      - 95 % interval of sigma/mean
-   * - 300
+   * - fec42d4
+     - 300
      - 600.094
      - 594.742, 606.763
      - 0.349 %
      - 0.323 to 0.379 %
+   * - 52fe798
+     - 300
+     - 600.101
+     - 594.031, 607.423
+     - 0.372 %
+     - 0.345 to 0.405 %
 
-The whole 95 % interval lies under the 0.4 % of the stretch row, which the 30 samples of
-sign-off cannot show.
+The kit draws mismatch per instance in the order of the netlist. 52fe798 adds two devices to
+the divider, which is placed before the VBE amplifier and the output mirror, so every later
+instance takes other draws, and the two runs are two independent sets of 300 samples rather
+than the same samples twice. Run once more on the old divider, the first 64 samples of seeds
+1 to 64 moved by up to 5.4 mV each while their sigma/mean stayed at 0.32 %. Pooled, the two
+runs give 0.361 % (95 % interval 0.341 to 0.382 %, arithmetic on the two records), beside
+the model's 0.366 %. The second run alone does not show the 0.4 % stretch row, whose
+bound its interval crosses.
 
 .. image:: mismatch.png
 
 Start from a 10 ms supply ramp
 ------------------------------
 
-``make ramp`` ran the supply_ramp bench on commit fec42d4 at tt, slow and fast. The figures are
-taken 2 ms after the ramp ends, against the .op value.
+``make ramp`` ran the supply_ramp bench on commit fec42d4 at tt, slow and fast, and the slow
+corner again on commit 52fe798, after the divider's midpoint switch was shortened and its
+enable slowed. The figures are taken 2 ms after the ramp ends, against the .op value.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - result
-   * - tt
+   * - tt (fec42d4)
      - met: Vref within 1 % as the ramp ends, under 0.0001 % off 2 ms later, vdiv within 0.001 mV
-   * - slow
+   * - slow (fec42d4)
      - missed: vdiv 1.07 mV off ve1/2 and Vref 0.18 % off 2 ms after the ramp (at most 1 mV
        and 0.1 %). The waveform of the same deck has Vref 0.4 % high as the ramp ends.
-   * - fast
+   * - slow (52fe798)
+     - missed: vdiv 0.96 mV off ve1/2 (met) and Vref 0.157 % off (at most 0.1 %) 2 ms after
+       the ramp
+   * - fast (fec42d4)
      - no figure: ngspice had not finished the 12 ms transient after 30 minutes
 
 At slow the VBE loop is at its limit (vg2 near 0.1 V) from about 1.05 V to 1.37 V of supply,
@@ -149,3 +165,44 @@ and when it comes out its amplifier's output has wound up on its 10 pF, so the l
 (vr2 40 mV above vdiv) for about 0.6 ms after the equaliser has let go. The pair's gate charge
 moves vdiv by several millivolts, which the lvt divider drains only slowly at 0 C. The three
 timers tried are in the design notes.
+
+The model over temperature, supply and mismatch
+-----------------------------------------------
+
+``make model`` ran the model's block simulations on commit 50d3988, with the three drawn
+cells extracted, and printed these figures (model only, no whole-circuit run). Vref over
+0 to 70 C in 5 C steps, as simulated and with the resistors' coefficient of the kit's card:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - as simulated (mV)
+     - box (ppm/C)
+     - with the coefficient (mV)
+     - box (ppm/C)
+   * - tt
+     - 598.51 to 600.16
+     - 39.2
+     - 599.45 to 600.25
+     - 19.1
+   * - slow
+     - 598.77 to 600.50
+     - 41.1
+     - 599.81 to 600.56
+     - 17.7
+   * - fast
+     - 598.07 to 599.70
+     - 38.9
+     - 599.00 to 599.79
+     - 18.9
+   * - sf_cold
+     - 597.82 to 599.23
+     - 33.7
+     - 598.49 to 599.44
+     - 22.6
+
+At tt over 75 points (1.62, 1.71, 1.8, 1.89 and 1.98 V, 0 to 70 C in 5 C steps) Vref stays
+within 598.49 to 600.17 mV, and its slope against the supply is 0.05 to 0.12 mV/V. The model's
+mismatch terms at tt add up to 0.366 % and its noise at 1 kHz to 1.10 uV/rtHz. The datasheet
+lists them term by term.

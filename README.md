@@ -32,40 +32,45 @@ onto R2. Both currents sum into R3:
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/gainmatch.toml` by .ci/run in a
-clean clone of commit fec42d4, with gm_core, gm_ota_err and gm_outmirror extracted from their
-layouts (capacitance only) and the other cells as schematics. Corners are tt (1.8 V, 27 C), slow
-(ss, high R and C, 1.62 V, 0 C), fast (ff, low R and C, 1.98 V, 70 C) and sf_cold (sf, 1.62 V,
-0 C), the crossing with the lowest rejection. The mismatch row uses 30 fixed-seed samples at tt.
+The figures below come from one run of `signoff run signoff/gainmatch.toml` on commit
+50d3988, which ended SIGNOFF PASS, with gm_core, gm_ota_err and gm_outmirror extracted from
+their layouts (capacitance only) and the other cells as schematics, and from the model (`make
+model`) on the same commit.
+Corners are tt (1.8 V, 27 C), slow (ss, high R and C, 1.62 V, 0 C), fast (ff, low R and C,
+1.98 V, 70 C) and sf_cold (sf, 1.62 V, 0 C), the crossing with the lowest rejection. The
+mismatch row uses 30 fixed-seed samples at tt. The datasheet gives every figure at every corner.
 
 | figure | limit | result | worst at | bench |
 |---|---|---|---|---|
-| Vref at tt | 594 to 606 mV | 599.97 mV | tt | op |
-| Vref at every corner | 582 to 618 mV | 598.08 to 600.05 mV | fast | op |
-| sigma/mean of Vref, 30 samples | at most 0.6 % | 0.295 % | tt | op |
-| box temperature coefficient at tt | at most 50 ppm/C | 37.9 ppm/C | tt | tc |
-| box temperature coefficient at every corner | at most 100 ppm/C | 38.6 ppm/C | fast | tc |
+| Vref at tt | 594 to 606 mV | 600.02 mV | tt | op |
+| Vref at every corner | 582 to 618 mV | 598.08 to 600.28 mV | fast | op |
+| sigma/mean of Vref, 30 samples | at most 0.6 % | 0.290 % | tt | op |
+| box temperature coefficient at tt | at most 50 ppm/C | 38.3 ppm/C | tt | tc |
+| box temperature coefficient at every corner | at most 100 ppm/C | 38.7 ppm/C | slow | tc |
 | rejection at 100 Hz | at least 40 dB | 57.5 dB | sf_cold | psrr |
 | supply current at tt | at most 1.5 uA | 1.246 uA | tt | op |
 | start-up to 1 %, 0 and 70 C | at most 500 us | 315 us | slow, 0 C | startup |
 | error loop phase margin, 0 and 70 C | at least 50 deg | 60.7 deg | fast, 0 C | stb_core |
 | VBE loop phase margin, 0 and 70 C | at least 50 deg | 61.7 deg | fast, 70 C | stb_vbe |
 | output noise at 1 kHz, tt | at most 3 uV/rtHz | 1.15 uV/rtHz | tt | noise |
-| model against transistors | at most 3 mV | not built yet | | model |
-| stretch: sigma/mean | at most 0.4 % | 0.295 % | tt | op |
+| model against transistors, 0 and 70 C | at most 3 mV | 0.26 mV | sf_cold, 70 C | model |
+| stretch: sigma/mean | at most 0.4 % | 0.290 % | tt | op |
 | stretch: rejection at 100 kHz | at least 20 dB | 26.1 dB | fast | psrr |
 
-Each drawn cell passes DRC, LVS and the whole reference's Vref with that cell extracted (598.05
-to 600.07 mV) in its own configuration, in the same CI run. The 300-sample run of `make
-mismatch` gives 0.349 % (95 % interval 0.323 to 0.379 %), which shows the 0.4 % stretch row; 30
-samples alone put the true sigma within about 0.80 to 1.34 times theirs.
+The model takes its parameters from block simulations at each corner and predicts what CI
+cannot afford to simulate: sigma/mean 0.366 % term by term (two 300-sample runs of `make
+mismatch` give 0.349 % and 0.372 %, pooled 0.361 %), 1.10 uV/rtHz of noise at 1 kHz
+against the bench's 1.15, and a box temperature coefficient of 19.1 ppm/C at tt once the
+resistors' own coefficient, which ngspice drops, is put back (17.7 to 22.6 ppm/C at the other
+corners).
 
-Rows of the project's own in signoff/gainmatch.toml hold every headroom margin, each loop's
-gain, the divider error after start-up, a rejection of at least 46 dB, and the recovery from
-50 us supply dips to 1.0, 0.5 and 0 V: back within 1 % in at most 88 us and within 0.054 %
-2 ms later (same run, all met). The datasheet gives every figure at every
-corner. Rows not met yet, and parts not built yet, stand in `signoff/pending`, each with its
-reason.
+Each drawn cell passes DRC, LVS and the whole reference's Vref with that cell extracted in its
+own configuration. Rows of the project's own in signoff/gainmatch.toml hold every headroom
+margin, each loop's gain, the divider error after start-up, a rejection of at least 46 dB, and
+the recovery from 50 us supply dips to 1.0, 0.5 and 0 V: back within 1 % in at most 87 us and
+within 0.046 % 2 ms later. Both planted circuit faults and the layout fault are caught. One
+case of the project's own is missed and stands in `signoff/pending` with its reason: a start
+from a 10 ms supply ramp at slow.
 
 ## Blocks
 
@@ -99,17 +104,19 @@ On a machine of the project's kind, with ngspice, Magic, Netgen and `signoff` in
 
 `signoff` is the project's sign-off command, a tool that the project needs and does not
 contain. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+The block has no logic, so there is no logic flow to run and no Liberty view.
 SIGNOFF OPEN means that all that failed stands in `signoff/pending`. CI (.ci/run) installs
-the packages, runs `make test` and fails on SIGNOFF FAIL in any configuration. One whole run of
-.ci/run in a clean clone took 13 min 13 s on 8 cores, of which the run of
-signoff/gainmatch.toml took about 11 min and the three drawn cells' configurations about 40 s
-each.
+the packages, runs `make test` and fails on SIGNOFF FAIL in any configuration. The run of
+signoff/gainmatch.toml named above spent 8 min 38 s on its rows and 2 min 3 s on its two
+circuit faults, on 8 cores, and each drawn cell's configuration takes about 40 s more.
 
 `make bench BENCH=tc CORNER=slow` runs one bench at one corner while designing, and `make
 layout` writes build/layout/CELL.gds for each drawn cell. Runs too long for CI are make targets
-whose results are recorded in Records of the long runs, failures too: `make crossings` (the corners where
-the ranges cross), `make ramp` (a start from a 10 ms supply ramp) and `make mismatch` (300
-fixed-seed samples at tt, with a histogram).
+whose results are recorded in Records of the long runs, failures too: `make crossings` (the
+corners where the ranges cross), `make ramp` (a start from a 10 ms supply ramp), `make
+mismatch` (300 fixed-seed samples at tt) and `make model` (the model over temperature at every
+corner and over supply and temperature at tt, and its mismatch and noise terms). `make plots`
+draws the datasheet's curves from the last sign-off run and those records.
 
 ## Layout of the repository
 
@@ -117,8 +124,8 @@ fixed-seed samples at tt, with a histogram).
 |---|---|
 | layout | one Magic script for each drawn cell, using the kit's device generators |
 | circuits | one hand-written subcircuit per leaf cell, gm_loop and gm_top, and strings.py, which typed out the equal-segment resistor strings and the Q2 array in them |
-| benches | ngspice decks, their post scripts, the noise command and the supervisor's input stage |
-| gainmatch | measurement code (box temperature coefficient, sigma over mean, settling time) |
+| benches | ngspice decks, their post scripts, the noise and model commands and the supervisor's input stage |
+| gainmatch | measurement code (box temperature coefficient, sigma over mean, settling time) and the error and noise model of Vref |
 | signoff | the configuration of the whole reference, one of kind analog for each drawn cell, the copy of the locked limits, and the pending list |
 | tests | pytest known-answer tests, their inputs in tests/cases, planted faults in tests/faults |
 | doc | datasheet, design review, design notes, records of the long runs, and the scripts that draw their plots |
