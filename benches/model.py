@@ -223,7 +223,7 @@ class Runner:
 
 
 def first_guess(temperature):
-    # only the currents' first bracket depends on these
+    # voltages for the first resistor deck; only the coarse solve for ve1 and e2 uses them
     ve1 = 0.70 - 1.8e-3 * (temperature - 27)
     return {"ve1": ve1, "vr1": ve1, "e2": ve1 - 0.115, "vr2": ve1 / 2, "vref": 0.6}
 

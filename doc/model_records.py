@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from gainmatch.measure import MeasurementError, box_tc_ppm, read_log_value
+from gainmatch.measure import MeasurementError, box_tc_ppm
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 CORNERS = ["tt", "slow", "fast", "sf_cold"]
