@@ -11,6 +11,9 @@ JOBS ?= 6
 
 .PHONY: setup test pytest signoff op bench layout crossings ramp mismatch model plots clean
 
+# every target that simulates draws the layouts first, since the drawn cells are
+# simulated from their extraction
+
 setup:
 	python3 -m pip install -q -r requirements.txt
 
@@ -28,10 +31,10 @@ signoff:
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-op: setup
+op: setup layout
 	signoff sim $(CONFIG) op --corner tt --samples 0
 
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 layout: $(DRAWN:%=build/layout/%.gds)
@@ -41,18 +44,18 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 
 # each run's figures, misses and failures are printed; the target itself does not judge
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	printf '%s\n' $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),"$(corner) $(bench)")) | \
 	  xargs -P $(JOBS) -L 1 sh -c 'signoff sim $(RECORDS) $$1 --corner $$0 --samples 0 --out build/crossings/$$0_$$1 >build/crossings/$$0_$$1.txt 2>&1; true'
 	grep -h -v '^Not a sign-off' build/crossings/*.txt
 
-ramp:
+ramp: layout
 	mkdir -p build/ramp
 	printf '%s\n' tt slow fast | xargs -P 3 -I CORNER sh -c 'signoff sim $(RECORDS) supply_ramp --corner CORNER --out build/ramp/CORNER >build/ramp/CORNER.txt 2>&1; true'
 	grep -h -v '^Not a sign-off' build/ramp/*.txt
 
-mismatch:
+mismatch: layout
 	signoff sim $(CONFIG) op --corner tt --samples 300 --out build/mismatch
 	python3 doc/mismatch.py build/mismatch
 
@@ -62,7 +65,7 @@ MODEL_CORNERS := tt,slow,fast,sf_cold
 MODEL_TEMPERATURES := 0,5,10,15,20,25,30,35,40,45,50,55,60,65,70
 MODEL_SUPPLIES := 1.62,1.71,1.8,1.89,1.98
 
-model:
+model: layout
 	signoff sim $(RECORDS) model_blocks --corner $(MODEL_CORNERS) --at temp=$(MODEL_TEMPERATURES) -j $(JOBS) --out build/model/temperature
 	signoff sim $(RECORDS) model_blocks --corner tt --at vdd=$(MODEL_SUPPLIES) --at temp=$(MODEL_TEMPERATURES) -j $(JOBS) --out build/model/grid
 	signoff sim $(RECORDS) model_terms --corner tt --out build/model/terms

@@ -4,6 +4,7 @@ the whole reference at the same point.
     python3 benches/model.py              (a command bench: $SIGNOFF_DIR, _HEADER, _NETLIST)
     python3 benches/model.py --blocks     the blocks alone, for records over a grid
     python3 benches/model.py --records    the blocks, then the mismatch and noise terms
+    python3 benches/model.py --box        the blocks from 0 to 70 C, and both box coefficients
 
 Each block is one small deck on the cells of $SIGNOFF_NETLIST, so the drawn cells are
 their extracted netlists exactly as in the other benches.
@@ -20,9 +21,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from scipy.optimize import brentq
 
-from gainmatch.measure import read_log_value, read_wrdata
+from gainmatch.measure import box_tc_ppm, read_log_value, read_wrdata
 from gainmatch.model import (
-    Kit, Mirror, Pnp, noise_terms, read_blocks, root_sum_square, sigma_terms, silicon, solve, string_sigma, thermal, unit_sigma,
+    Amplifier, Kit, Mirror, ModelError, Pnp, noise_terms, read_blocks, root_sum_square, sigma_terms, silicon, solve, string_sigma, thermal, unit_sigma,
 )
 from noise import restore_noise
 
@@ -111,10 +112,10 @@ DIVIDER = HEAD + """
 {divider}
 
 * equaliser let go, as after start-up
-xdv vdd 0 dv_ve1 dv_vdiv dv_ready dv_kick dv_enable gm_divider_let_go
+xdv vdd 0 dv_ve1 dv_vdiv dv_ready dv_reset 0 dv_enable gm_divider_let_go
 vdv_ve1 dv_ve1 0 {ve1}
 vdv_ready dv_ready 0 0
-vdv_kick dv_kick 0 0
+vdv_reset dv_reset 0 0
 vdv_enable dv_enable 0 0
 
 .control
@@ -143,7 +144,7 @@ eea ea_inp ea_inn ea_set ea_out 10
 
 * vbe amplifier at the core's vg
 vva_set va_set shift {vg2}
-xva vdd 0 va_inp va_inn va_out va_vg va_ready gm_ota_vbe
+xva vdd 0 va_inp va_inn va_out va_vg va_ready 0 0 va_limit gm_ota_vbe
 vva_inn va_inn 0 {vdiv}
 eva va_inp va_inn va_set va_out 10
 vva_vg va_vg 0 {vg}
@@ -166,7 +167,7 @@ CIRCUIT = """gainmatch model: the whole reference at the same point
 
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 100
-xdut vdd 0 vref gm_top
+xdut vdd 0 0 vref gm_top
 xinput vref 0 supervisor_input
 
 .control
@@ -194,6 +195,16 @@ if abs(vref_end - 0.6) lt 0.018 and abs(vref_end - vref_late) lt 2e-4 * vref_end
 else
   echo "model: the whole reference has not settled: vref $&vref_end V, 100 us earlier $&vref_late V"
 end
+.endc
+.end
+"""
+
+THERMOMETER = HEAD + """
+btemperature thermometer 0 v=temper
+
+.control
+op
+echo "temperature_c = $&v(thermometer)"
 .endc
 .end
 """
@@ -235,7 +246,7 @@ def mirror_blocks(runner, voltages):
 def divider_block(runner, ve1):
     body = subcircuit(Path(runner.common["netlist"]).read_text(), "gm_divider")
     header, rest = body.split("\n", 1)
-    if header.split()[1:] != ["gm_divider", "vdd", "vss", "ve1", "vdiv", "ready", "kick"]:
+    if header.split()[1:] != ["gm_divider", "vdd", "vss", "ve1", "vdiv", "ready", "reset", "pd"]:
         raise SimulationError(f"gm_divider has other ports than the model expects: {header}")
     divider = f"{header.replace('gm_divider', 'gm_divider_let_go', 1)} enable\n{rest}"
     log = runner.run("divider", DIVIDER, ve1=ve1, divider=divider)
@@ -270,13 +281,19 @@ def characterise(runner, temperature):
 
 
 def amplifier_block(runner, **values):
-    # gmin stepping can fail at one point of the servo sweep (tt, 65 C, 10 mV steps), and
-    # other steps pass there; the second and last try takes 5 mV
+    # gmin stepping can fail at one point of the servo sweep (tt, 65 C, 10 mV steps) or
+    # land on a false root there (the VBE amplifier at slow, 30 C), and other steps pass
+    # there; the second and last try takes 5 mV
     try:
         runner.run("amplifiers", AMPLIFIERS, step="10m", **values)
-    except SimulationError as error:
+        _, (error_in, error_out, vbe_in, vbe_out) = read_wrdata(runner.folder / "amplifiers.dat", vectors=4)
+        Amplifier(error_in, error_out)
+        Amplifier(vbe_in, vbe_out)
+    except (SimulationError, ModelError) as error:
         print(f"model: {error}; trying 5 mV steps", file=sys.stderr)
-        (runner.folder / "amplifiers.log").rename(runner.folder / "amplifiers_10mv.log")
+        for name in ("amplifiers.log", "amplifiers.dat"):
+            if (runner.folder / name).exists():
+                (runner.folder / name).rename(runner.folder / name.replace(".", "_10mv."))
         runner.run("amplifiers", AMPLIFIERS, step="5m", **values)
 
 
@@ -358,10 +375,10 @@ def sensitivity_deck(root, values):
                 nodesets.append(f"v({tag}_out)={values['vg2']}")
             else:
                 instances += [
-                    f"x{tag} vdd 0 {tag}_ve1 {tag}_vdiv {tag}_ready {tag}_kick {copy}",
+                    f"x{tag} vdd 0 {tag}_ve1 {tag}_vdiv {tag}_ready {tag}_reset 0 {copy}",
                     f"v{tag}_ve1 {tag}_ve1 0 {values['ve1']}",
                     f"v{tag}_ready {tag}_ready 0 0",
-                    f"v{tag}_kick {tag}_kick 0 0",
+                    f"v{tag}_reset {tag}_reset 0 0",
                 ]
                 probes.append((tag, f"v({tag}_vdiv)"))
                 nodesets.append(f"v(x{tag}.timing)={values['vdd']}")
@@ -446,14 +463,14 @@ vva_noise va_inp va_servo dc 0 ac 1
 vva_set va_set 0 {vg2}
 vva_vg va_vg 0 {vg}
 vva_ready va_ready 0 0
-xva vdd 0 va_inp va_inn va_out va_vg va_ready gm_ota_vbe
+xva vdd 0 va_inp va_inn va_out va_vg va_ready 0 0 va_limit gm_ota_vbe
 
 * divider with ve1 held, and its load, the vbe amplifier's inn
-xdv vdd 0 dv_ve1 dv_vdiv dv_ready dv_kick gm_divider
+xdv vdd 0 dv_ve1 dv_vdiv dv_ready dv_reset 0 gm_divider
 vdv_ve1 dv_ve1 0 {ve1} ac 1
 vdv_ready dv_ready 0 0
-vdv_kick dv_kick 0 0
-xdvload vdd 0 dv_vdiv dv_vdiv dvload_out va_vg dvload_ready gm_ota_vbe
+vdv_reset dv_reset 0 0
+xdvload vdd 0 dv_vdiv dv_vdiv dvload_out va_vg dvload_ready 0 0 dvload_limit gm_ota_vbe
 vdvload_ready dvload_ready 0 0
 
 * one unit of each mirror at its operating gate; a 1 ohm transresistance reads its current
@@ -521,6 +538,38 @@ def noise_densities(runner, values, solution, temperature):
     return densities
 
 
+BOX_TEMPERATURES = range(0, 71, 10)
+
+
+def header_at(header, folder, temperature):
+    """A copy of the sign-off header at another temperature."""
+    text, count = re.subn(r"^\.temp\s+\S+[ \t]*$", f".temp {temperature}", Path(header).read_text(), flags=re.MULTILINE)
+    if count != 1:
+        raise SimulationError(f"{header} has {count} .temp lines, not one")
+    copy = folder / "header.spice"
+    copy.write_text(text)
+    return copy
+
+
+def box(folder, header, netlist, vdd, kit):
+    """Vref over temperature as simulated and with the resistors' coefficient (V)."""
+    simulated, predicted = [], []
+    for temperature in BOX_TEMPERATURES:
+        subfolder = folder / f"temp_{temperature}"
+        subfolder.mkdir(exist_ok=True)
+        runner = Runner(subfolder, header_at(header, subfolder, temperature), netlist, vdd)
+
+        # every block deck of the folder includes the same header copy
+        seen = read_log_value(runner.run("thermometer", THERMOMETER), "temperature_c")
+        if abs(seen - temperature) > 1e-6:
+            raise SimulationError(f"the block decks run at {seen:g} C, not {temperature} C")
+
+        blocks = characterise(runner, temperature)
+        simulated.append(solve(blocks).vref)
+        predicted.append(silicon(blocks, kit.tc1, kit.tc2, kit.tnom).vref)
+    return list(BOX_TEMPERATURES), simulated, predicted
+
+
 def circuit(runner):
     log = runner.run("circuit", CIRCUIT)
     names = ("vref", "ve1", "e2", "vr1", "vdiv", "vr2", "vg", "vg2")
@@ -552,6 +601,15 @@ def main(arguments):
     vdd = float(os.environ["SIGNOFF_VDD"])
     runner = Runner(folder, header, os.environ["SIGNOFF_NETLIST"], vdd)
     kit = Kit.from_header(header)
+
+    if "--box" in arguments:
+        temperatures, simulated, predicted = box(folder, header, os.environ["SIGNOFF_NETLIST"], vdd, kit)
+        for temperature, vref, vref_silicon in zip(temperatures, simulated, predicted):
+            print(f"vref_{temperature}c_mv = {vref * 1e3:.4f}")
+            print(f"vref_silicon_{temperature}c_mv = {vref_silicon * 1e3:.4f}")
+        print(f"tc_model_ppm = {box_tc_ppm(temperatures, simulated):.4g}")
+        print(f"tc_silicon_ppm = {box_tc_ppm(temperatures, predicted):.4g}")
+        return
 
     blocks = characterise(runner, temperature)
     model = solve(blocks)

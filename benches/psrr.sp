@@ -5,7 +5,7 @@ gainmatch psrr: supply rejection through the supply's source resistance
 
 vsupply supply 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
 rsupply supply vdd 100
-xdut vdd 0 vref gm_top
+xdut vdd 0 0 vref gm_top
 xinput vref 0 supervisor_input
 
 

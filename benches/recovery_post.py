@@ -7,7 +7,7 @@ import numpy as np
 # signoff starts posts as scripts from the project root, so the package is not on the path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gainmatch.measure import MeasurementError, read_log_value, read_wrdata, settling_time
+from gainmatch.measure import MeasurementError, peak_excess, read_log_value, read_wrdata, settling_time
 
 LATE = 2e-3
 
@@ -17,12 +17,13 @@ def main():
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is not set")
     final = read_log_value(Path(folder) / "run.log", "vref_op_mv") * 1e-3
-    back = read_log_value(Path(folder) / "run.log", "supply_back_us") * 1e-6
+    back = read_log_value(Path(folder) / "run.log", "event_end_us") * 1e-6
     time, (vref,) = read_wrdata(Path(folder) / "recovery.dat", vectors=1)
     if time[-1] < back + LATE:
         raise MeasurementError(f"trace ends at {time[-1] * 1e6:g} us, before {(back + LATE) * 1e6:g} us")
     after = time >= back
     late = np.interp(back + LATE, time, vref)
+    print(f"peak_pct = {peak_excess(vref[after], final) * 100:.4g}")
     print(f"error_2ms_pct = {abs(late - final) / final * 100:.4g}")
     print(f"recovery_us = {settling_time(time[after] - back, vref[after], final) * 1e6:.4g}")
 

@@ -5,7 +5,7 @@ gainmatch startup: vref after a 10 us supply ramp
 
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 100
-xdut vdd 0 vref gm_top
+xdut vdd 0 0 vref gm_top
 xinput vref 0 supervisor_input
 
 
@@ -24,9 +24,13 @@ tran 0.25u 800u uic
 wrdata startup.dat v(vref)
 let vdiv_error = v(xdut.xloop.vdiv) - v(xdut.xloop.ve1) / 2
 meas tran vdiv_error_500us find vdiv_error at=500u
+meas tran limit_late max v(xdut.xloop.limit) from=400u to=800u
+meas tran enable_end find v(xdut.xloop.xdiv.enable) at=800u
 if op1.running
   let vdiv_error_mv = 1e3 * abs(vdiv_error_500us)
   echo "vdiv_error_mv = $&vdiv_error_mv"
+  echo "limit_late_v = $&limit_late"
+  echo "enable_end_v = $&enable_end"
 end
 .endc
 .end

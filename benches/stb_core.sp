@@ -4,7 +4,8 @@ gainmatch stb_core: loop gain of the error amplifier loop, broken at vg
 
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 100
-xdut vdd 0 vref vg_drive vg_load vg2 vg2 gm_loop
+xdut vdd 0 0 vref vg_drive vg_load vg2 vg2 gm_loop
+xload vref 0 gm_load
 xinput vref 0 supervisor_input
 
 

@@ -4,7 +4,8 @@ gainmatch stb_vbe: loop gain of the vbe amplifier loop, broken at vg2
 
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 100
-xdut vdd 0 vref vg vg vg2_drive vg2_load gm_loop
+xdut vdd 0 0 vref vg vg vg2_drive vg2_load gm_loop
+xload vref 0 gm_load
 xinput vref 0 supervisor_input
 
 

@@ -7,7 +7,7 @@ gainmatch supply_dip: a 50 us supply dip after a settled start, and the recovery
 * 10 us edges, 50 us at the dip level; the supply returns at 770 us
 vsupply supply 0 dc {vdd} pwl(0 0 {ramp_end} {vdd} {dip_start} {vdd} {dip_start + 10u} {dip} {dip_end - 10u} {dip} {dip_end} {vdd})
 rsupply supply vdd 100
-xdut vdd 0 vref gm_top
+xdut vdd 0 0 vref gm_top
 xinput vref 0 supervisor_input
 
 .control
@@ -31,7 +31,7 @@ if op1.running and abs(vref_before - op1.vref_op) lt 2e-3 * op1.vref_op and dv_b
   let vref_op_mv = 1e3 * op1.vref_op
   let vdiv_2ms_mv = 1e3 * abs(vdiv_error_2ms)
   echo "vref_op_mv = $&vref_op_mv"
-  echo "supply_back_us = 770"
+  echo "event_end_us = 770"
   echo "vdiv_2ms_mv = $&vdiv_2ms_mv"
   linearize v(vref)
   wrdata recovery.dat v(vref)

@@ -5,7 +5,7 @@ gainmatch supply_ramp: a start from a 10 ms supply ramp, and the recovery
 
 vsupply supply 0 dc {vdd} pwl(0 0 10m {vdd})
 rsupply supply vdd 100
-xdut vdd 0 vref gm_top
+xdut vdd 0 0 vref gm_top
 xinput vref 0 supervisor_input
 
 .control
@@ -27,7 +27,7 @@ if op1.running and abs(vref_end - op1.vref_op) lt 1e-2 * op1.vref_op and dv_end 
   let vref_op_mv = 1e3 * op1.vref_op
   let vdiv_2ms_mv = 1e3 * abs(vdiv_error_2ms)
   echo "vref_op_mv = $&vref_op_mv"
-  echo "supply_back_us = 10000"
+  echo "event_end_us = 10000"
   echo "vdiv_2ms_mv = $&vdiv_2ms_mv"
   linearize v(vref)
   wrdata recovery.dat v(vref)

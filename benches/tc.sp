@@ -5,7 +5,7 @@ gainmatch tc: vref from 0 to 70 C at the corner's process and supply
 
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 100
-xdut vdd 0 vref gm_top
+xdut vdd 0 0 vref gm_top
 xinput vref 0 supervisor_input
 
 * A dc temperature sweep of this circuit lands on false operating points of the

@@ -6,13 +6,14 @@ gainmatch vref_cell: the whole reference with one drawn cell, settled after a su
 .include $ROOT/circuits/gm_divider.spice
 .include $ROOT/circuits/gm_startup.spice
 .include $ROOT/circuits/gm_load.spice
+.include $ROOT/circuits/gm_control.spice
 .include $ROOT/circuits/gm_loop.spice
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
 
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 100
-xdut vdd 0 vref gm_top
+xdut vdd 0 0 vref gm_top
 xinput vref 0 supervisor_input
 
 .control

@@ -1,4 +1,4 @@
-.subckt gm_divider vdd vss ve1 vdiv ready kick
+.subckt gm_divider vdd vss ve1 vdiv ready reset pd
 * equal-segment resistor strings typed out by circuits/strings.py
 
 * upper diode, well on ve1
@@ -101,8 +101,8 @@ xsb eqbottom enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 
 * timer
 * It charges from a copy of the current in the vdiv side of the vbe amplifier's
-* pair, which flows only once that amplifier regulates, and kick empties it whenever
-* the core current collapses. A timer that ran from the supply ramp ran out on a
+* pair, which flows only once that amplifier regulates. pd empties it, and so does
+* the hold after a collapse of the core current or with the vbe loop at its limit. A timer that ran from the supply ramp ran out on a
 * 10 ms ramp while the vbe amplifier was still at its limit, and never re-armed.
 * the switch stops the copy, about 60 na, once the equaliser has let go
 xmte mirrored enable ready vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -147,8 +147,9 @@ xrt33 leak32 leakfoot vss sky130_fd_pr__res_xhigh_po_0p35 l=135
 xmtl leakfoot enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * keeper, so that the run-out timer is a latch and the operating point has one state
 xmtk timing enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* reset, fast enough to empty the timer against the keeper before the core restarts
-xmr timing kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reset, fast enough to empty the timer against the keeper within the hold
+xmr timing reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrp timing pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xct timing vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xct2 timing vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * inverter; the stacked pull-down and the cap on enable slow its fall so that the

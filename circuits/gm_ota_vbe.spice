@@ -1,4 +1,4 @@
-.subckt gm_ota_vbe vdd vss inp inn out vg ready
+.subckt gm_ota_vbe vdd vss inp inn out vg ready pd hold limit
 * equal-segment resistor strings typed out by circuits/strings.py
 
 * bias leg from vg
@@ -54,9 +54,12 @@ xmlb6 drive mirror loadn5 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 p
 xmra readystack mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrb ready mirror readystack vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* dominant pole, 10 pf on drive
+* dominant pole, 15 pf on drive
+* 10 pf let drive slew at about 5 mv/us, and the ctat current overshot by a fifth
+* after a start, ahead of vg2 and vr2; 20 pf took the start past 500 us at slow
 xco1 drive vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xco2 drive vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xco3 drive vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * output stage
 * The pair drives an nfet into a diode unit at vg2, so the amplifier's own output
@@ -80,6 +83,50 @@ xrd6 dstring5 dstring6 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xrd7 dstring6 dstring7 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xrd8 dstring7 dsource vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xmd out out dsource vdd sky130_fd_pr__pfet_01v8 w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* drive discharge
+* While hold is high drive is pulled to floor, a diode four times the output nfet's
+* width that also takes the pair's pull-up, so the stage restarts from part of its
+* current. From vss drive slewed through 0.45 v before the output nfet conducted at
+* all. l=0.5 keeps the switches' leakage off drive at fast 70 c.
+xmdis drive hold floor vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfl1 floor floor vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfl2 floor floor vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfl3 floor floor vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfl4 floor floor vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfb floor pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pd switch: drive to vss, so the output nfet stops while pd holds vg2 at vdd
+xmpdd drive pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* limit detector
+* A sixth-scale replica of the output nfet, its drain on vdd, sits where the output
+* nfet would be if vg2 still had room. Its source runs above nsrc only once the
+* output nfet has left saturation, which is the loop at its limit and never a slewing
+* vg2, so the detector needs no level of its own.
+xmrep vdd drive repsource vss sky130_fd_pr__nfet_01v8 w=0.67 l=4 ad=0.19 as=0.19 pd=2.68 ps=2.68
+xrr1 repsource repstring1 vss sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrr2 repstring1 repstring2 vss sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrr3 repstring2 repstring3 vss sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrr4 repstring3 repstring4 vss sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrr5 repstring4 repstring5 vss sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrr6 repstring5 repstring6 vss sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrr7 repstring6 repstring7 vss sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrr8 repstring7 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=135
+* comparator on nsrc and repsource; tail a tenth of the amplifier's
+xmct ctail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmca sensed nsrc ctail ctail sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcb sensed_ref repsource ctail ctail sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the 2:1 load wants nsrc about 25 mv under repsource before sensed rises, and holds
+* sensed low while both sides carry nothing
+xmcd sensed_ref sensed_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcm1 sensed sensed_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcm2 sensed sensed_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* level restore against a bias copy, then an inverter
+xmsn limitb sensed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsp limitb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpdl limitb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmlp limit limitb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmln limit limitb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire load estimates
 cw1 out vss 30f

@@ -25,7 +25,7 @@ xrd5_7 m5string6 m5string7 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xrd5_8 m5string7 m5source vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xm5 vref vg2 m5source vdd sky130_fd_pr__pfet_01v8 w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* r2, 13.49 segments for about 2.69 meg
+* r2, 13.617 segments for about 2.72 meg
 * the short last segment sets the fraction
 xr2_1 vr2 r2tap1 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xr2_2 r2tap1 r2tap2 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
@@ -40,9 +40,9 @@ xr2_10 r2tap9 r2tap10 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xr2_11 r2tap10 r2tap11 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xr2_12 r2tap11 r2tap12 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xr2_13 r2tap12 r2tap13 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
-xr2_14 r2tap13 vss vss sky130_fd_pr__res_xhigh_po_1p41 l=66
+xr2_14 r2tap13 vss vss sky130_fd_pr__res_xhigh_po_1p41 l=83.3
 
-* r3, 13.2 segments for about 2.65 meg
+* r3, 13.271 segments for about 2.65 meg
 xr3_1 vref r3tap1 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xr3_2 r3tap1 r3tap2 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xr3_3 r3tap2 r3tap3 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
@@ -56,7 +56,7 @@ xr3_10 r3tap9 r3tap10 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xr3_11 r3tap10 r3tap11 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xr3_12 r3tap11 r3tap12 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
 xr3_13 r3tap12 r3tap13 vss sky130_fd_pr__res_xhigh_po_1p41 l=135
-xr3_14 r3tap13 vss vss sky130_fd_pr__res_xhigh_po_1p41 l=27
+xr3_14 r3tap13 vss vss sky130_fd_pr__res_xhigh_po_1p41 l=36.59
 
 * r1, six 200 kOhm segments set i2 near 96 nA from dv of 115 mV
 xr1_1 vr1 r1_1 vss sky130_fd_pr__res_xhigh_po_1p41 l=135

@@ -1,4 +1,4 @@
-.subckt gm_startup vdd vss vg kick
+.subckt gm_startup vdd vss pd vg kick
 * equal-segment resistor strings typed out by circuits/strings.py
 
 * sense unit, same pfet and 2 MOhm degeneration as the core's mirror units
@@ -72,12 +72,13 @@ xrs50 sink49 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=135
 * holds sense low against the sense unit's drain-to-well coupling during the supply ramp
 xck sense vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* inverter, minimum-width devices
-xmip kick sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmin kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* nor of sense and pd, minimum-width devices: no kick in power-down
+xmip1 kickup pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmip2 kick sense kickup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmin1 kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmin2 kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pull-down on vg, l=2 to keep its off leakage in the pA range. kick also re-arms
-* the divider's equaliser
+* pull-down on vg, l=2 to keep its off leakage in the pA range
 xmpd vg kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire load estimates

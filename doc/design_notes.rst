@@ -61,6 +61,46 @@ at typical, with Vref still rising at 70 C. R2 of 13.49 segments and R3 of 13.2 
 and 28 ppm/C, falling with temperature, which leaves room for the resistor coefficient that
 ngspice omits.
 
+With gm_core, gm_ota_err and gm_outmirror extracted, that pair gave 38 ppm/C as simulated at
+typical, and the model put the silicon box at 19 ppm/C once the kit's resistor coefficient was
+restored. The model's curves at typical, re-solved with R2 and R3 scaled, placed both boxes near
+28 ppm/C with R2 0.95 % and R3 0.54 % larger. R2 is now 13.617 segments and R3 13.271 (short
+segments of 83.3 and 36.59 um), and Vref at typical is 599.97 mV. The transistor figures come
+from the tc bench and the model's from the model_tc bench, both ``signoff sim`` runs on the
+extracted cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tc bench (ppm/C)
+     - model as simulated (ppm/C)
+     - model with the resistor coefficient (ppm/C)
+   * - tt
+     - 28.7
+     - 29.1
+     - 28.5
+   * - slow
+     - 29.2
+     - 30.8
+     - 26.9
+   * - fast
+     - 28.9
+     - 29.0
+     - 28.1
+   * - sf_cold
+     - 22.6
+     - 24.3
+     - 32.9
+
+The 30 ppm/C rows hold at typical only, and the predicted silicon box at sf_cold is
+32.9 ppm/C.
+
+At slow and 30 C, and at sf_cold and 40 C, one point of the VBE amplifier's 10 mV servo sweep
+landed on a false root (the input at -15 V and at 0.86 V), so the model refused the curve. The
+bench now retries any sweep that the model refuses with 5 mV steps, as it already did after a
+failed simulation. Both points then pass.
+
 Simulation
 ----------
 
@@ -134,6 +174,74 @@ point.
 Measured against the settled start before the dip, the 2 ms figure carried the start-up's
 remaining divider error (0.3 mV on vdiv at 700 us) and read 0.087 %. The dip bench measures
 against the .op, which the start before the dip must reach within 0.2 %.
+
+Sags, paused ramps and power-down
+--------------------------------
+
+A sag that left the core running (1.2 V for 200 us at slow) put the VBE loop at its limit
+without firing the kick. The amplifier's output wound up on its 10 pF, and when the supply
+returned the output nfet held vg2 low for about 100 us, so Vref peaked at 800 mV at slow and
+near 1 V at typical (measured in review). A limit detector now compares the source of the
+output nfet with that of a sixth-scale replica whose drain sits on vdd. The two agree while
+the output nfet is saturated, also while vg2 slews, and part only once vg2 has no room left.
+The detector or the kick starts a hold of about 25 us, which pulls drive down
+and empties the equaliser's timer. With the hold, a 400 us sag to 1.2 V leaves a peak of
+0.70 % at slow and 0.48 % at typical after the supply returns, and the detector fires in every
+such sag (``signoff sim`` of supply_sag on the schematic of the new cells).
+
+The hold first pulled drive to vss. The output nfet then conducted nothing until drive had
+slewed back through about 0.45 V, which cost some 150 us at slow after every hold. The hold now
+pulls drive to floor, a diode of four times the output nfet's width that also takes the pair's
+pull-up, so during a long sag drive stays near its working level and the CTAT leg returns from
+below. Power-down pulls drive to vss through a switch of its own.
+
+The start-up overshoot of about 12 % came from the same amplifier. Its output slews at the
+pair's current, about 5 mV/us on 10 pF, and vg2 (about 5 pF of gate against the degenerated
+diode unit) and vr2 (R2 against the pair's gates) follow the output current about 10 us late,
+so drive runs some 50 mV past its final value before vr2 reaches vdiv, and the CTAT current
+overshoots by about a third. Start-up runs of the whole reference at slow, 0 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - drive compensation
+     - peak at slow (%)
+     - peak at tt (%)
+     - start-up at slow (us)
+   * - 10 pF (as before)
+     - 9.3
+     - 11
+     - 364
+   * - 10 pF, half the tail current
+     - 7.3
+     - not run
+     - 608
+   * - 20 pF
+     - 2.6
+     - 3.4
+     - 523
+   * - 15 pF
+     - 5.2
+     - 6.3
+     - 418
+
+The amplifier now has 15 pF. A second capacitor on the hold node (2 pF in all) made no
+difference to the start.
+
+Power-down first triggered the hold as well as its own switches. With the pd switch on drive
+left out, the hold still pulled drive to floor, and the standby current at typical rose only
+from 0.72 nA to 0.96 nA, inside its 1 nA row, so a missing switch would have gone unnoticed.
+The hold now runs only for the kick and the limit detector outside power-down, pd empties the
+timer through a switch of its own, and the same omission gives 138 nA.
+
+A sag to 1.4 V does not reach the limit, and neither does the ramp paused at 1.3 V at typical.
+Both loops regulate throughout, yet Vref peaks at 3.1 to 3.6 % after a 1.4 V sag and at 7.4 %
+at typical when the paused ramp steps 0.5 V in 10 us. This is the supply step itself reaching
+vref, through vg2 lagging the supply by about 50 mV and through the drain junctions of M3 and
+M5 to their wells on vdd, against 2 pF and a 2.6 MOhm source. Three capacitors from the gates
+to vdd were tried on the paused ramp at typical: 2 pF from vg2 (6.3 %), 5 pF from vg2 (4.8 %,
+with the VBE loop's phase margin down to 46 degrees at fast, 70 C) and 2 pF from each of vg and
+vg2 (5.2 %). None reached 3 %, and none was kept.
 
 Benches
 -------

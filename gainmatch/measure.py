@@ -121,6 +121,16 @@ def settling_time(time, values, final, band=0.01, expected=0.6):
     return crossing - time[0]
 
 
+def peak_excess(values, final, expected=0.6):
+    """Highest value of a trace above its final value, as a fraction of the final value."""
+    values = _finite_array(values, "values")
+    if not math.isfinite(final):
+        raise MeasurementError(f"final value {final} is not finite")
+    if abs(final - expected) > FINAL_TOLERANCE * expected:
+        raise MeasurementError(f"final value {final:g} V is not within {FINAL_TOLERANCE:.0%} of {expected:g} V")
+    return (values.max() - final) / final
+
+
 def _text_lines(path):
     path = Path(path)
     if not path.is_file():

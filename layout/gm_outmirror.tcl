@@ -180,7 +180,7 @@ foreach {column track x net} [list [lindex $r2 0] $bottom_2 43.0 vr2 [lindex $r3
 
 # trim segments beside the array, tops level with the array
 set trim_x [expr {[lindex $ratio 3] + 0.17 + 1.0}]
-foreach {name l tail track bridge} [list trim2 66 [lindex $r2 end] $top_2 100 trim3 27 [lindex $r3 end] $top_3 120] {
+foreach {name l tail track bridge} [list trim2 83.3 [lindex $r2 end] $top_2 100 trim3 36.59 [lindex $r3 end] $top_3 120] {
     set trim [segments $name $trim_x [expr {$rail + 135 - $l}] $l 1]
     set x [stub $trim 0 top $track]
     set tail_x [stub $ratio $tail top $track]

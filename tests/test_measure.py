@@ -7,6 +7,7 @@ import pytest
 from gainmatch.measure import (
     MeasurementError,
     box_tc_ppm,
+    peak_excess,
     read_log_value,
     read_wrdata,
     settling_time,
@@ -236,6 +237,53 @@ def test_settling_rejects(time, vref, final, message):
 
 
 # wrdata reader
+
+# peak above the final value
+
+def test_peak_overshoot():
+    vref = 0.6 + 0.03 * np.exp(-((TIME - 2e-4) / 2e-5) ** 2)
+    assert peak_excess(vref, 0.6) == pytest.approx(0.05, rel=1e-3)
+
+
+def test_peak_from_below_is_negative():
+    vref = 0.6 * (1 - np.exp(-TIME / 5e-5))
+    assert peak_excess(vref, 0.6) == pytest.approx(0.0, abs=1e-6)
+    assert peak_excess(vref[:10], 0.6) == pytest.approx(-0.835, abs=1e-3)
+
+
+def test_peak_ignores_a_dip():
+    vref = 0.6 - 0.03 * np.exp(-((TIME - 2e-4) / 2e-5) ** 2)
+    assert peak_excess(vref, 0.6) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.63, 0.612), (0.612, 0.63)])
+def test_peak_takes_the_higher_of_two(first, second):
+    vref = np.full(TIME.size, 0.6)
+    vref[100] = first
+    vref[600] = second
+    assert peak_excess(vref, 0.6) == pytest.approx(0.05)
+
+
+def test_peak_against_its_final_value():
+    vref = np.full(TIME.size, 0.59)
+    vref[300] = 0.6195
+    assert peak_excess(vref, 0.59) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize(
+    "vref, final, message",
+    [
+        (np.full(10, 0.6), 0.0, "not within 3%"),
+        (np.full(10, 0.6), math.nan, "not finite"),
+        (np.array([0.6, math.inf]), 0.6, "non-finite"),
+        (np.array([]), 0.6, "empty"),
+        (["0.6", "x"], 0.6, "not numbers"),
+    ],
+)
+def test_peak_rejects(vref, final, message):
+    with pytest.raises(MeasurementError, match=message):
+        peak_excess(vref, final)
+
 
 def test_wrdata_one_vector():
     temperatures, (vref,) = read_wrdata(CASES / "tc_three_points.txt", vectors=1)

@@ -237,3 +237,17 @@ def test_bench_fails_when_a_simulation_fails(tmp_path):
     assert result.returncode != 0
     assert "ngspice failed on pnp.sp" in result.stderr
     assert "vref_error_mv" not in result.stdout
+
+
+def test_box_header_moves_only_the_temperature(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    from model import SimulationError, header_at
+
+    header = tmp_path / "header.spice"
+    header.write_text("* tt temp=27\n.option seed=1\n.temp 27\n.param vdd=1.8\n")
+    folder = tmp_path / "temp_0"
+    folder.mkdir()
+    assert header_at(header, folder, 0).read_text() == "* tt temp=27\n.option seed=1\n.temp 0\n.param vdd=1.8\n"
+    header.write_text(".temp 27\n.temp 70\n")
+    with pytest.raises(SimulationError):
+        header_at(header, folder, 0)

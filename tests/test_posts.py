@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 TC_POST = "benches/tc_post.py"
 STARTUP_POST = "benches/startup_post.py"
+RECOVERY_POST = "benches/recovery_post.py"
 
 
 def run_post(script, folder):
@@ -29,8 +30,8 @@ def write_wrdata(path, x, y):
 
 def figure(result, name):
     assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert len(lines) == 1 and lines[0].startswith(f"{name} = ")
+    lines = [line for line in result.stdout.splitlines() if line.startswith(f"{name} = ")]
+    assert len(lines) == 1
     return float(lines[0].split("=")[1])
 
 
@@ -102,6 +103,14 @@ def test_startup_post_overshoot(tmp_path):
     assert figure(run_post(STARTUP_POST, tmp_path), "settle_us") == pytest.approx(460.52, abs=1.0)
 
 
+def test_startup_post_peak(tmp_path):
+    time = np.arange(1001) * 1e-6
+    write_startup(tmp_path, 0.6 * (1 + 0.1 * np.exp(-time / 100e-6)))
+    result = run_post(STARTUP_POST, tmp_path)
+    assert figure(result, "peak_pct") == pytest.approx(10.0, abs=0.01)
+    assert len(result.stdout.splitlines()) == 2
+
+
 def test_startup_post_flat_zero(tmp_path):
     write_startup(tmp_path, np.zeros(1001))
     assert_refused(run_post(STARTUP_POST, tmp_path), "trace ends at")
@@ -152,3 +161,67 @@ def test_startup_post_bad_trace(tmp_path, case, reason):
     if case:
         shutil.copy(CASES / case, tmp_path / "startup.dat")
     assert_refused(run_post(STARTUP_POST, tmp_path), reason)
+
+
+# recovery post
+
+def write_recovery(folder, time, vref, final_mv=600.0, end_us=700.0):
+    write_wrdata(folder / "recovery.dat", time, vref)
+    (folder / "run.log").write_text(f"vref_op_mv = {final_mv}\nevent_end_us = {end_us}\n")
+
+
+def event(time, end, before=0.0, overshoot=0.0):
+    """Flat before the event ends, then an overshoot that decays with 50 us."""
+    after = np.clip(time - end, 0, None)
+    return np.where(time < end, 0.6 + before, 0.6 * (1 + overshoot * np.exp(-after / 50e-6)))
+
+
+def test_recovery_post_overshoot(tmp_path):
+    time = np.arange(0, 3.0e-3, 1e-6)
+    write_recovery(tmp_path, time, event(time, 700e-6, before=0.1, overshoot=0.05))
+    result = run_post(RECOVERY_POST, tmp_path)
+    assert figure(result, "peak_pct") == pytest.approx(5.0, abs=0.01)
+    assert figure(result, "recovery_us") == pytest.approx(80.47, abs=1.0)
+    assert figure(result, "error_2ms_pct") == pytest.approx(0.0, abs=1e-6)
+
+
+def test_recovery_post_counts_from_the_event(tmp_path):
+    time = np.arange(0, 3.0e-3, 1e-6)
+    write_recovery(tmp_path, time, event(time, 900e-6, overshoot=0.05), end_us=900.0)
+    assert figure(run_post(RECOVERY_POST, tmp_path), "recovery_us") == pytest.approx(80.47, abs=1.0)
+
+
+def test_recovery_post_late_error(tmp_path):
+    time = np.arange(0, 3.0e-3, 1e-6)
+    vref = 0.6 * (1 + 0.01 * np.exp(-np.clip(time - 700e-6, 0, None) / 0.5e-3))
+    write_recovery(tmp_path, time, vref)
+    assert figure(run_post(RECOVERY_POST, tmp_path), "error_2ms_pct") == pytest.approx(100 * 0.01 * np.exp(-4), rel=1e-3)
+
+
+def test_recovery_post_from_below(tmp_path):
+    time = np.arange(0, 3.0e-3, 1e-6)
+    write_recovery(tmp_path, time, event(time, 700e-6, before=-0.3, overshoot=-0.2))
+    result = run_post(RECOVERY_POST, tmp_path)
+    assert figure(result, "peak_pct") == pytest.approx(0.0, abs=1e-3)
+    assert figure(result, "recovery_us") == pytest.approx(149.8, abs=1.0)
+
+
+def test_recovery_post_short_trace(tmp_path):
+    time = np.arange(0, 2.5e-3, 1e-6)
+    write_recovery(tmp_path, time, event(time, 700e-6, overshoot=0.05))
+    assert_refused(run_post(RECOVERY_POST, tmp_path), "before 2700 us")
+
+
+def test_recovery_post_missing_event_end(tmp_path):
+    time = np.arange(0, 3.0e-3, 1e-6)
+    write_wrdata(tmp_path / "recovery.dat", time, event(time, 700e-6, overshoot=0.05))
+    (tmp_path / "run.log").write_text("vref_op_mv = 600.0\n")
+    assert_refused(run_post(RECOVERY_POST, tmp_path), "no line 'event_end_us = number'")
+
+
+@pytest.mark.parametrize("case, reason", [(None, "no such file"), ("garbled.txt", "not numeric")])
+def test_recovery_post_bad_trace(tmp_path, case, reason):
+    (tmp_path / "run.log").write_text("vref_op_mv = 600.0\nevent_end_us = 700\n")
+    if case:
+        shutil.copy(CASES / case, tmp_path / "recovery.dat")
+    assert_refused(run_post(RECOVERY_POST, tmp_path), reason)

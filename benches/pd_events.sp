@@ -1,0 +1,55 @@
+gainmatch pd_events: pd in the middle of other events, and the wake-up after it
+.include $ROOT/circuits/gm_loop.spice
+.include $ROOT/circuits/gm_top.spice
+.include $ROOT/benches/supervisor_input.spice
+.param event=1
+
+* Every event ends at 1120 us, where the recovery is measured from.
+* 1: a 5 us pd pulse in normal operation, ending at 1120 us
+* 2: pd held from power-up and released half way up a 100 us supply ramp that ends at 1120 us
+* 3: a 100 us pd pulse in the middle of a 400 us sag to 1.2 v, which ends at 1120 us
+.param pd_rise={event == 1 ? 1115u : event == 2 ? 1n : 800u}
+.param pd_fall={event == 1 ? 1120u : event == 2 ? 1070u : 900u}
+.param pd_first={event == 2 ? 0 : 1.8}
+.param ramp_start={event == 2 ? 1020u : 1n}
+.param ramp_end={event == 2 ? 1120u : 10u}
+.param depth={event == 3 ? vdd - 1.2 : 0}
+vsupply ramped 0 dc {vdd} pwl(0 0 {ramp_start} 0 {ramp_end} {vdd})
+vsag supply ramped dc 0 pwl(0 0 700u 0 710u {-depth} 1110u {-depth} 1120u 0)
+rsupply supply vdd 100
+
+* pd from a kit inverter on the block's own supply, its input through 1 kohm with 10 ns edges
+vpdn pdnsource 0 dc 1.8 pwl(0 {pd_first} {pd_rise} {pd_first} {pd_rise + 10n} 0 {pd_fall} 0 {pd_fall + 10n} 1.8)
+rpdn pdnsource pdn 1k
+xpdp pd pdn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdn pd pdn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdut vdd 0 pd vref gm_top
+xinput vref 0 supervisor_input
+
+.control
+op
+let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
+let running = abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05
+let vref_op = v(vref)
+
+save v(vref) v(xdut.xloop.vdiv) v(xdut.xloop.ve1) v(xdut.xloop.vr1) v(xdut.xloop.e2)
+tran 0.5u 3.12m uic
+let vdiv_error = v(xdut.xloop.vdiv) - v(xdut.xloop.ve1) / 2
+let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
+meas tran vref_end avg v(vref) from=3.1m to=3.12m
+meas tran dv_end avg dv_r1 from=3.1m to=3.12m
+meas tran vdiv_error_2ms find vdiv_error at=3.12m
+
+if op1.running and abs(vref_end - op1.vref_op) lt 1e-2 * op1.vref_op and dv_end gt 0.05
+  let vref_op_mv = 1e3 * op1.vref_op
+  let vdiv_2ms_mv = 1e3 * abs(vdiv_error_2ms)
+  echo "vref_op_mv = $&vref_op_mv"
+  echo "event_end_us = 1120"
+  echo "vdiv_2ms_mv = $&vdiv_2ms_mv"
+  linearize v(vref)
+  wrdata recovery.dat v(vref)
+else
+  echo "pd_events: not running at the end: vref $&vref_end V, operating point $&op1.vref_op V, dv(r1) $&dv_end V"
+end
+.endc
+.end
