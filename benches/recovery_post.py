@@ -25,7 +25,15 @@ def main():
     late = np.interp(back + LATE, time, vref)
     print(f"peak_pct = {peak_excess(vref[after], final) * 100:.4g}")
     print(f"error_2ms_pct = {abs(late - final) / final * 100:.4g}")
-    print(f"recovery_us = {settling_time(time[after] - back, vref[after], final) * 1e6:.4g}")
+
+    # A trace that has not settled gives no recovery time, and its row then fails for
+    # want of a figure, while the peak and the late error above still stand.
+    try:
+        recovery = settling_time(time[after] - back, vref[after], final)
+    except MeasurementError as error:
+        print(f"recovery_post: no recovery_us: {error}", file=sys.stderr)
+        return
+    print(f"recovery_us = {recovery * 1e6:.4g}")
 
 
 if __name__ == "__main__":

@@ -78,8 +78,12 @@ xmip2 kick sense kickup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 p
 xmin1 kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmin2 kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pull-down on vg, l=2 to keep its off leakage in the pA range
-xmpd vg kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-down on vg, l=2 to keep its off leakage in the pA range. Two narrow segments
+* hold it under a microamp: unlimited, it took vg to vss at full supply after pd, and
+* every mirror unit drove vref to +15 % before the error loop caught up.
+xmpd vg kick kicksource vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrk1 kicksource kickstring1 vss sky130_fd_pr__res_xhigh_po_0p35 l=135
+xrk2 kickstring1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=135
 
 * wire load estimates
 cw1 sense vss 10f

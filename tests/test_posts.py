@@ -206,6 +206,17 @@ def test_recovery_post_from_below(tmp_path):
     assert figure(result, "recovery_us") == pytest.approx(149.8, abs=1.0)
 
 
+def test_recovery_post_unsettled_trace(tmp_path):
+    time = np.arange(0, 3.0e-3, 1e-6)
+    vref = 0.6 * (1 + 0.01 * np.exp(-np.clip(time - 700e-6, 0, None) / 2e-3))
+    write_recovery(tmp_path, time, vref)
+    result = run_post(RECOVERY_POST, tmp_path)
+    assert figure(result, "peak_pct") == pytest.approx(1.0, abs=1e-3)
+    assert figure(result, "error_2ms_pct") == pytest.approx(100 * 0.01 * np.exp(-1), rel=1e-3)
+    assert "recovery_us" not in result.stdout
+    assert "no recovery_us" in result.stderr
+
+
 def test_recovery_post_short_trace(tmp_path):
     time = np.arange(0, 2.5e-3, 1e-6)
     write_recovery(tmp_path, time, event(time, 700e-6, overshoot=0.05))

@@ -27,7 +27,8 @@ onto R2. Both currents sum into R3:
     │           │                               │             │
   gm_ota_err: vr1 - ve1 ──> vg        gm_ota_vbe: vr2 - vdiv ──> nfet ──> diode unit on vg2
   gm_divider: vdiv = ve1 / 2          gm_startup: pulls vg low at zero current
-  gm_load: 2 pF MIM on vref, and the supervisor's comparator pair
+  gm_control: pd switches, and the hold on the VBE amplifier's output
+  gm_load: 2 pF MIM on vref
 ```
 
 ## Results
@@ -79,10 +80,11 @@ from a 10 ms supply ramp at slow.
 | gm_core | Q1 at the centre of a 5 x 5 pnp array with the 24 Q2 units around it; mirror units M1 (three), M2 and M3 interdigitated with end dummies, each above its own ten-segment string | drawn |
 | gm_ota_err | error amplifier: nfet pair as a cross-coupled quad, pfet stacks as load, tail and bias from one degenerated unit on vg | drawn |
 | gm_outmirror | M4 and M5 interdigitated (D M4 M5 M5 M4 D) with their strings; R1, R2 and R3 as one interdigitated array of 35 equal segments with end dummies, so the ratios that set Vref share one centre | drawn |
-| gm_ota_vbe | VBE amplifier: pfet pair, nfet load, 10 pF dominant pole, and an nfet driving a diode unit on vg2 | schematic |
+| gm_ota_vbe | VBE amplifier: pfet pair, nfet load, 15 pF dominant pole, an nfet driving a diode unit on vg2, the limit detector beside that nfet, and the switches that empty its drive node | schematic |
 | gm_divider | two lvt pfet diodes in series from ve1, and the start-up equaliser with its timer | schematic |
 | gm_startup | pulls vg low while the core current is under about a quarter of nominal | schematic |
-| gm_load | 2 pF of MIM on vref | schematic |
+| gm_load | 2 pF of MIM on vref, placed by gm_top | schematic |
+| gm_control | power-down switches on vg and vg2, and the hold that the kick or the VBE loop's limit detector starts | schematic |
 
 R1 belongs to gm_outmirror rather than to the core, because its ratio to R3 sets the PTAT part of
 Vref and only one array can give both a common centroid.
@@ -93,7 +95,8 @@ Vref and only one array can give both a common centroid.
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
-| vref | output | 600 mV, for a 2 pF MIM and a comparator pair's gates |
+| pd | input | power-down, vdd domain, high to stop the block; tie to vss where it is always on |
+| vref | output | 600 mV with its own 2 pF of MIM, for a comparator pair's gates |
 
 ## Commands
 
