@@ -12,12 +12,14 @@ xinput vref 0 supervisor_input
 * mismatch samples newton lands on a false root of the kit's resistor model while
 * the transient of the same sample settles normally.
 .control
-tran 0.5u 800u uic
-meas tran vref_end avg v(vref) from=780u to=800u
-meas tran vref_late avg v(vref) from=680u to=700u
-meas tran isupply avg i(vsupply) from=780u to=800u
+* 1 ms, because a few mismatch samples still move by 0.02 % between 700 and 800 us
+* while the divider's equaliser lets go
+tran 1u 1m uic
+meas tran vref_end avg v(vref) from=980u to=1m
+meas tran vref_late avg v(vref) from=880u to=900u
+meas tran isupply avg i(vsupply) from=980u to=1m
 let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
-meas tran dv_end avg dv_r1 from=780u to=800u
+meas tran dv_end avg dv_r1 from=980u to=1m
 
 * headroom margins at the end
 let last = length(time) - 1

@@ -19,7 +19,9 @@ let running = abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05
 let vref_op = v(vref)
 
 save v(vref) v(xdut.xloop.vdiv) v(xdut.xloop.ve1) v(xdut.xloop.vr1) v(xdut.xloop.e2) i(vsupply)
-tran 0.5u 3.7m uic
+* 2 us output steps, since the step control still follows every edge: on a 5 us pd
+* pulse at tt, 0.5 us gave the same peak and recovery within 0.01 % and 0.1 us
+tran 2u 3.7m uic
 let vdiv_error = v(xdut.xloop.vdiv) - v(xdut.xloop.ve1) / 2
 let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
 meas tran vref_before avg v(vref) from=650u to=700u

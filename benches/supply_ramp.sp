@@ -15,6 +15,11 @@ let running = abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05
 let vref_op = v(vref)
 
 save v(vref) v(xdut.xloop.vdiv) v(xdut.xloop.ve1) v(xdut.xloop.vr1) v(xdut.xloop.e2)
+
+* the transient alone has a vntol of 0.1 mv, because newton chatters on the inner nodes
+* of the vbe amplifier's load stack while it is off, a millivolt above ground with one
+* device at zero vds, and stalled the run at fast from 0.12 to 0.5 v of supply
+option vntol=1e-4
 tran 1u 12m uic
 let vdiv_error = v(xdut.xloop.vdiv) - v(xdut.xloop.ve1) / 2
 let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)

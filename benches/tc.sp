@@ -13,6 +13,11 @@ xinput vref 0 supervisor_input
 * gets its own start-up transient from zero, and its settled end is taken.
 .control
 save v(vref) v(xdut.xloop.vr1) v(xdut.xloop.e2)
+
+* A vntol of 0.1 mv, since this bench runs transients alone: at sf_cold and 60 c newton
+* chattered on the inner nodes of a subthreshold stack that is still off early in the
+* ramp, and the run stalled. It moves each settled Vref by well under the box's span.
+option vntol=1e-4
 setplot const
 let temperature = vector(8) * 10
 let settled = vector(8)

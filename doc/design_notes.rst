@@ -255,6 +255,18 @@ With the slower start of the VBE loop, the tc bench's 700 us transients were sti
 70 to 90 uV per 100 us at 50 to 70 C at slow, and it gave no figure. Each temperature now runs
 for 1.2 ms.
 
+A start from a 10 ms supply ramp never finished at fast. While the supply passes about 0.13 V
+the VBE amplifier's load stack (six 1 by 20 um nfets in series) carries nothing, its inner
+nodes sit a millivolt above vss, and one device after another reaches zero VDS. There the kit
+fet's charges jump as drain and source swap, so newton chattered by about 56 nV on two inner
+nodes, near the default vntol, until the stack began to conduct at about 0.5 V of supply. The
+step was halved again and again for failed convergence, at 21 iterations a point. The same
+stack alone, with its gate ramped as at fast, reproduced it. Neither gear integration, a
+larger abstol, the KLU solver nor chgtol or trtol helped, and a vntol of 1 or 10 uV only moved
+the stall up the ramp. The 10 ms ramp bench now runs its transient with a vntol of 0.1 mV, which
+moved Vref at the end of the run by under a microvolt at tt and slow, and the fast run ends in
+about two minutes.
+
 Layout
 ------
 

@@ -5,11 +5,14 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 requirements and the plan. They worked cases by hand on the kit's model cards, and the device
 figures they quoted were then checked on single kit devices in ngspice. A second reading of the
 plan and the specification added DR11. A review of the first whole circuit, which simulated
-supply events and crossings on it, added DR12 to DR17. Every finding below was accepted.
+supply events and crossings on it, added DR12 to DR17. A review of the signed-off block with its
+core drawn added DR18 to DR21 and DR27 to DR28, and a review of the plan for the sags, paused
+ramps and power-down added DR22 to DR26. Every finding below was accepted.
 
 The last column names the bench, test or run that covers each finding, with its result. Unless
-a row names another run, the figures come from ``signoff run signoff/gainmatch.toml`` on
-commit 50d3988, with the three drawn cells extracted, which ended SIGNOFF PASS.
+a row names another run, the figures of DR1 to DR17 come from ``signoff run
+signoff/gainmatch.toml`` on commit 50d3988, and those of DR18 to DR28 from the same command in
+the CI run on commit RUNCOMMIT, both with the three drawn cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -170,3 +173,90 @@ commit 50d3988, with the three drawn cells extracted, which ended SIGNOFF PASS.
        stability and noise benches print only when their .op agrees with that end within 0.1 %.
      - make mismatch on 52fe798, with a figure from every one of 300 samples, recorded in Records
        of the long runs (mismatch).
+   * - DR18
+     - A sag that leaves the core running (1.2 V for 200 us at slow) winds the VBE amplifier's
+       output up on its capacitor, and when the supply returns Vref peaks at 800 mV at slow and
+       near 1 V at typical.
+     - blocking
+     - A limit detector compares the output nfet's source with that of a sixth-scale replica
+       whose drain sits on vdd. The detector or the kick starts a hold of about 25 us that pulls
+       the drive node to the output nfet's threshold (DR22).
+     - windup_peak (supply_sag, 400 us at 1.2 V) at tt, slow and sf_cold: at most WINDUP %
+       (limit 3). limit_fires: the detector asserted in every such sag. The planted fault
+       discharge_gated_by_pd, caught by windup_peak.
+   * - DR19
+     - The same sag never re-arms the divider's equaliser, so Vref is still 0.1 % high 2 ms
+       after the supply returns.
+     - serious
+     - The hold empties the equaliser's timer.
+     - sag_late and sag_vdiv at slow and sf_cold: at most SAGLATE % and SAGVDIV mV 2 ms after the
+       supply returns (limits 0.1 % and 1 mV).
+   * - DR20
+     - On a ramp that pauses at 1.3 V the timer counts while the VBE loop is at its limit, and
+       the equaliser lets go in the middle of the overshoot.
+     - serious
+     - The hold resets the timer while the limit detector is asserted, and the CTAT leg now
+       returns from below, so the vdiv side of the pair carries its share only near balance.
+     - supply_pause at every corner: pause_recovery at most PAUSEREC us, pause_late and
+       pause_vdiv at most PAUSELATE % and PAUSEVDIV mV at slow and sf_cold. Its peak row is
+       missed (DR22).
+   * - DR21
+     - gm_load is placed by the benches, not by gm_top, so the block as placed has no output
+       capacitor.
+     - serious
+     - gm_top places gm_load, and the benches' load keeps only the comparator pair.
+     - every row; the rows that the specification holds are as before (datasheet).
+   * - DR22
+     - Neither a clamp on drive nor a current limit on the output stage meets a peak of 3 %; a
+       clamp also costs about 29 mV of Vref and most of the VBE loop's gain.
+     - blocking
+     - The stored charge is removed instead, by the hold of DR18, and nothing sits on drive in
+       normal operation. Drive goes to a diode of four times the output nfet's width rather than
+       to vss, because from vss it slewed 0.45 V before the output stage conducted.
+     - windup_peak as in DR18; gain_vbe at least GAINVBE dB and pm_vbe at least PMVBE deg;
+       psrr_margin at least PSRR dB. The peak after a 1.4 V sag, after a sag to 1.2 V at fast and
+       after the paused ramp, where neither loop reaches its limit, is the supply step itself
+       and misses 3 % (sag_peak, pause_peak, listed in signoff/pending with three attempts).
+   * - DR23
+     - Power-down as planned leaves the VBE output nfet on, and a minimum-length switch on vg
+       leaks nanoamps at fast and 70 C.
+     - blocking
+     - pd pulls vg and vg2 to vdd and drive to vss through switches of its own, gates the kick
+       off and empties the timer. Every switch on vg, vg2, drive or the timer has L of at least
+       0.5 um.
+     - powerdown at every corner: idd_pd_typ IDDTT nA at tt (limit 1), idd_pd at most IDDMAX nA
+       at both temperature ends (limit 10); tc_corners with the switches in place. The planted
+       fault no_pd_switch_on_drive, caught by idd_pd_typ.
+   * - DR24
+     - The brown-out thresholds had no window, and the core's headroom at sf_cold falls below
+       its row near 1.52 V.
+     - blocking for the brown-out comparator
+     - Falling threshold 1.53 V, and the core's headroom grows first.
+     - not built yet: the brown-out comparator is a later step of the plan.
+   * - DR25
+     - A limit detector with a fixed level fires in normal operation at one corner or misses
+       at another.
+     - serious
+     - The detector compares two sources of the same kind of device (DR18), so it holds no
+       level of its own.
+     - limit_quiet and equaliser_let_go after a 10 us ramp to 1.62 V at every corner (the
+       detector at most LIMQ V, enable at most ENAB V); limit_fires in the 1.2 V sag.
+   * - DR26
+     - The new rows bring CI to about 30 to 34 minutes.
+     - serious
+     - Event benches use 2 us output steps; the 2 ms rows run at slow and sf_cold only; slow
+       ramps stay in make ramp.
+     - the wall time of the CI run, recorded in the README.
+   * - DR27
+     - make op fails in a fresh clone, because the op bench needs the drawn cells' GDS.
+     - serious
+     - Every make target that simulates draws the layouts first.
+     - make op in a clean clone with an empty HOME (README).
+   * - DR28
+     - A start from a 10 ms supply ramp never finishes at fast.
+     - serious
+     - The cause is newton chattering on the inner nodes of the VBE amplifier's load stack while
+       it is off (design notes). The ramp bench runs its transient with a vntol of 0.1 mV, and so
+       does the tc bench, which stalled once the same way at sf_cold and 60 C.
+     - make ramp at tt, slow and fast, recorded with CPU times in Records of the long runs.
+

@@ -154,7 +154,7 @@ def supply_events_plot(runs, target):
         operating_point = read_log_value(runs_of_corner[0] / "run.log", "vref_op_mv")
         axes.axhspan(operating_point * 0.99, operating_point * 1.01, color=colors[corner], alpha=0.12, linewidth=0)
         for dip, run in zip(DIPS, runs_of_corner):
-            back = read_log_value(run / "run.log", "supply_back_us") * 1e-6
+            back = read_log_value(run / "run.log", "event_end_us") * 1e-6
             time, (vref,) = read_wrdata(run / "recovery.dat", vectors=1)
             after = (time >= back) & (time <= back + RECOVERY_WINDOW)
             axes.plot(
@@ -178,6 +178,40 @@ def supply_events_plot(runs, target):
     figure.savefig(target)
 
 
+def event_plot(runs, target):
+    """Vref after a sag that reaches the VBE loop's limit and after pd falls, at each corner."""
+    events = [
+        ("supply_sag", "{corner}_sag_1.2", "after a 400 us sag to 1.2 V"),
+        ("powerdown", "{corner}_temp_0", "after pd falls, 0 C"),
+    ]
+    colors = corner_colors()
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100, sharey=True)
+    for axis, (bench, name, title) in zip(axes, events):
+        folder = bench_folder(runs, bench)
+        found = False
+        for corner in CORNERS:
+            run = folder / name.format(corner=corner)
+            if not run.is_dir():
+                continue
+            found = True
+            operating_point = read_log_value(run / "run.log", "vref_op_mv")
+            back = read_log_value(run / "run.log", "event_end_us") * 1e-6
+            time, (vref,) = read_wrdata(run / "recovery.dat", vectors=1)
+            after = (time >= back) & (time <= back + RECOVERY_WINDOW)
+            axis.axhspan(operating_point * 0.99, operating_point * 1.01, color=colors[corner], alpha=0.12, linewidth=0)
+            axis.plot((time[after] - back) * 1e6, vref[after] * 1e3, color=colors[corner], linewidth=1, label=corner)
+        if not found:
+            raise MeasurementError(f"{folder}: no run of any corner in it")
+        axis.set_title(title, fontsize=9)
+        axis.set_xlim(0, RECOVERY_WINDOW * 1e6)
+        axis.set_xlabel("time after the event ends (us)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("Vref (mV)")
+    axes[1].legend(fontsize=7, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 def main(runs):
     temperature_plot(runs, MODEL, "doc/vref_temperature.png")
     mismatch_plot(MISMATCH, MODEL, "doc/mismatch.png")
@@ -185,6 +219,7 @@ def main(runs):
     rejection_plot(runs, "doc/psrr.png")
     noise_plot(runs, "doc/noise.png")
     supply_events_plot(runs, "doc/supply_events.png")
+    event_plot(runs, "doc/events.png")
 
 
 if __name__ == "__main__":
