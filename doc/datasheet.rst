@@ -3,7 +3,7 @@ gainmatch-reference datasheet
 
 gainmatch-reference is an untrimmed 0.6 V current-mode bandgap reference on SKY130 (sky130A)
 for the always-on supervisor and sleep-mode rail of a power-management chip. It draws about
-1.25 uA from a 1.62 to 1.98 V supply, works from 0 to 70 C and holds its mismatch spread to
+1.28 uA from a 1.62 to 1.98 V supply, works from 0 to 70 C and holds its mismatch spread to
 about 0.36 % (sigma/mean) without trim.
 
 A Banba core with an emitter ratio of 24 and a mirror ratio of 3 makes a PTAT current of about
@@ -32,6 +32,7 @@ Block diagram and pins
                 │                               │
   gm_ota_err: vr1 - ve1 ──> vg        gm_ota_vbe: vr2 - vdiv ──> nfet ──> diode unit on vg2
   gm_divider: vdiv = ve1 / 2          gm_startup: pulls vg low at zero current
+  gm_control: pd switches, and the hold on the VBE amplifier's output
   gm_load: 2 pF MIM on vref
 
 .. list-table::
@@ -46,6 +47,9 @@ Block diagram and pins
    * - vss
      - ground
      -
+   * - pd
+     - input
+     - power-down, vdd domain, high to stop the block; tie to vss where it is always on
    * - vref
      - output
      - 600 mV from R3 (about 2.6 MOhm at tt), for MOS gates only
@@ -54,8 +58,10 @@ Operating conditions
 --------------------
 
 The supply is 1.62 to 1.98 V and the temperature 0 to 70 C. The output carries its own 2 pF
-of MIM and drives the gates of the supervisor's comparator pair. Every bench feeds vdd from a
-10 us ramp through 100 Ohm and loads vref with that MIM and an nfet pair (W = 4 um, L = 1 um).
+of MIM, placed in gm_top, and drives the gates of the supervisor's comparator pair. Every bench
+feeds vdd from a 10 us ramp through 100 Ohm and loads vref with an nfet pair (W = 4 um,
+L = 1 um). pd is driven through 1 kOhm with 10 ns edges, or from a kit inverter on the block's
+own supply where the supply moves.
 
 .. list-table::
    :header-rows: 1
@@ -92,12 +98,14 @@ corner. Rows that name both temperature ends run at 0 C and 70 C at each corner.
 Results
 -------
 
-Every transistor figure below comes from one run of ``signoff run signoff/gainmatch.toml`` on
-commit 50d3988, with gm_core, gm_ota_err and gm_outmirror extracted from their layouts
-(capacitance only) and the VBE amplifier, the divider, the start-up cell and the load as
-schematics (marked E). signoff calls such a mixed run "on the schematic". Model figures (marked
-M) come from ``make model`` on the same commit, and figures marked R from the records of the
-long runs, which name their commits.
+Every transistor figure below comes from ``signoff run signoff/gainmatch.toml`` in the CI run
+on commit 59b7069, with gm_core, gm_ota_err and gm_outmirror extracted from their layouts
+(capacitance only) and the VBE amplifier, the divider, the start-up cell, the control cell and
+the load as schematics (marked E). signoff calls such a mixed run "on the schematic". Model
+figures (marked M) come from the model benches of the same run, or from ``make model`` on commit
+50d3988 where marked M50, and figures marked R from the records of the long runs, which name
+their commits. The model_tc figures at slow, fast and sf_cold come from ``signoff sim`` of that
+bench on the same circuit, since the CI run on 59b7069 judged it at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -111,59 +119,59 @@ long runs, which name their commits.
      - from
    * - Vref (mV)
      - 594 to 606 at tt, 582 to 618 elsewhere
-     - 600.02
-     - 600.28
-     - 598.08
-     - 599.17
+     - 599.98
+     - 599.94
+     - 598.36
+     - 598.72
      - E, op
    * - sigma/mean of Vref
      - at most 0.6 %, stretch 0.4 %
-     - 0.290 % (30 samples), 0.372 % (300 samples), 0.366 % (model)
+     - 0.374 % (30 samples), 0.372 % (300 samples), 0.366 % (model)
      - not run
      - not run
      - not run
-     - E, op; R; M
+     - E, op; R; M50
    * - box temperature coefficient, 0 to 70 C (ppm/C)
      - 50 at tt, 100 elsewhere
-     - 38.3
-     - 38.7
-     - 38.6
-     - 30.7
+     - 28.6
+     - 28.1
+     - 28.9
+     - 21.8
      - E, tc
    * - the same, with the resistors' coefficient (ppm/C)
-     - none
-     - 19.1
-     - 17.7
-     - 18.9
-     - 22.6
-     - M
+     - 30 at tt (own row), 100 elsewhere (own row)
+     - 28.5
+     - 26.9
+     - 28.1
+     - 32.8
+     - M, model_tc
    * - supply current (uA)
      - 1.5 at tt
-     - 1.246
+     - 1.282
      - not judged
      - not judged
      - not judged
      - E, op
    * - rejection at 100 Hz (dB)
      - at least 40
-     - 66.4
-     - 57.8
-     - 70.2
+     - 65.8
      - 57.5
+     - 69.6
+     - 57.4
      - E, psrr
    * - rejection at 100 kHz (dB)
      - stretch, at least 20
-     - 27.0
+     - 27.1
      - 27.5
      - 26.1
-     - 26.8
+     - 26.9
      - E, psrr
    * - start-up to 1 %, 0 C and 70 C (us)
      - at most 500
-     - 240, 180
-     - 315, 235
-     - 180, 135
-     - 247, 186
+     - 329, 243
+     - 432, 319
+     - 243, 180
+     - 336, 252
      - E, startup
    * - error loop phase margin, 0 C and 70 C (deg)
      - at least 50
@@ -174,29 +182,31 @@ long runs, which name their commits.
      - E, stb_core
    * - VBE loop phase margin, 0 C and 70 C (deg)
      - at least 50
-     - 67.7, 65.1
-     - 70.1, 67.8
-     - 64.5, 61.7
-     - 68.1, 66.0
+     - 74.1, 71.8
+     - 76.1, 74.3
+     - 71.3, 68.8
+     - 74.6, 72.9
      - E, stb_vbe
    * - output noise at 1 kHz (uV/rtHz)
      - at most 3
-     - 1.15 (1.10 model)
+     - 1.16 (1.10 model)
      - not run
      - not run
      - not run
-     - E, noise; M
+     - E, noise; M50
    * - model against transistors, 0 C and 70 C (mV)
      - at most 3
-     - 0.02, 0.00
-     - 0.11, 0.00
-     - 0.00, 0.01
-     - 0.10, 0.26
+     - 0.03, 0.00
+     - 0.17, 0.01
+     - 0.00, 0.00
+     - 0.08, 0.13
      - E and M, model
 
 The noise figure restores the thermal noise of every res_xhigh_po body, which the kit's model
-leaves silent in ngspice (0.96 uV/rtHz without it). The other crossings of the ranges were
-run once outside CI (Records of the long runs, crossings).
+leaves silent in ngspice (0.97 uV/rtHz without it). The 30 mismatch samples are a new draw of
+the kit's per-instance mismatch, because the cells added for power-down shift the draws of
+every later instance; the 300-sample figure is from commit 52fe798 (R). The other crossings of
+the ranges were run once outside CI on commit 52fe798 (Records of the long runs, crossings).
 
 Rows of the project's own, same run (E):
 
@@ -218,39 +228,43 @@ Rows of the project's own, same run (E):
    * - VBE loop gain at 1 Hz, 0 C and 70 C (dB)
      - at least 56.7
      - 63.5, 62.7
-     - 63.2, 62.5
-     - 63.8, 62.9
+     - 63.1, 62.5
+     - 63.9, 63.0
      - 63.7, 63.2
    * - rejection at 100 Hz (dB)
      - at least 46
-     - 66.4
-     - 57.8
-     - 70.2
+     - 65.8
      - 57.5
+     - 69.6
+     - 57.4
    * - abs(vdiv - ve1/2) 500 us after start, 0 C and 70 C (mV)
      - at most 1
-     - 0.23, 0.05
-     - 0.15, 0.01
-     - 0.05, 0.00
-     - 0.11, 0.59
+     - 0.33, 0.10
+     - 0.41, 0.12
+     - 0.10, 0.00
+     - 0.08, 0.29
    * - recovery to 1 % after dips to 1.0, 0.5 and 0 V (us)
      - at most 500
-     - 58, 57, 50
-     - 60, 87, 67
-     - 29, 35, 52
-     - 45, 76, 61
+     - 84, 153, 159
+     - 96, 197, 211
+     - 5, 106, 110
+     - 150, 172, 183
    * - Vref error 2 ms after those dips (%)
      - at most 0.1
-     - 0.0002, 0.0000, 0.0000
-     - 0.046, 0.019, 0.016
-     - 0.0000, 0.0000, 0.0000
-     - 0.041, 0.018, 0.004
+     - 0.0001, 0.0001, 0.0001
+     - 0.020, 0.017, 0.017
+     - 0.0001, 0.0001, 0.0001
+     - 0.002, 0.003, 0.007
    * - abs(vdiv - ve1/2) 2 ms after those dips (mV)
      - at most 1
-     - 0.001, 0.000, 0.000
-     - 0.28, 0.12, 0.10
      - 0.000, 0.000, 0.000
-     - 0.25, 0.11, 0.03
+     - 0.12, 0.10, 0.10
+     - 0.000, 0.000, 0.000
+     - 0.01, 0.02, 0.04
+
+The dip rows recover more slowly than before power-down was added (at most 87 us on commit
+50d3988), because a collapsed core now restarts through a kick held under a microamp and a
+hold of about 25 us on the VBE amplifier (design notes).
 
 Headroom at the operating point
 -------------------------------
@@ -308,6 +322,148 @@ Each margin is a row of the project's own, same run (E).
      - 1018
      - 1477
      - 1020
+
+Operating modes
+---------------
+
+In normal operation pd is low and no switch of the block moves. The VBE amplifier's limit
+detector compares the source of its output nfet with that of a sixth-scale replica on the same
+gate. While the output nfet is saturated the two agree, and the detector stays low. When the
+supply is too low for vg2 to carry the CTAT current, the output nfet leaves saturation, the
+detector fires, and a hold of about 25 us pulls the amplifier's drive node down to the output
+nfet's threshold and empties the divider's equaliser timer. The start-up cell's kick starts the
+same hold. The CTAT leg therefore returns from below after every event instead of winding up.
+
+With pd high, vg and vg2 are pulled to vdd, which stops every mirror unit and both amplifiers'
+bias legs, the drive node is pulled to vss, the kick is gated off and the equaliser timer is
+emptied. vref falls to vss through R3. Every switch on vg, vg2, drive or the timer has L of at
+least 0.5 um, so that its leakage stays in the picoamperes at fast and 70 C. When pd falls the
+block starts as from a supply ramp.
+
+Power-down and wake-up, same run (E). pd rises 700 us after a settled start, the current is
+averaged 0.5 to 1 ms later, and pd falls after 1 ms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow
+     - fast
+     - sf_cold
+   * - supply current with pd high, 0 C and 70 C (nA)
+     - at most 10, and 1 at 27 C at tt
+     - 0.67, 0.84 (0.72 at 27 C)
+     - 0.60, 0.76
+     - 0.84, 1.03
+     - 0.60, 0.78
+   * - wake-up to 1 % after pd falls, 0 C and 70 C (us)
+     - at most 500
+     - 310, 229
+     - 408, 303
+     - 227, 168
+     - 316, 237
+   * - peak Vref after pd falls, 0 C and 70 C (%)
+     - at most +10
+     - 3.1, 3.3
+     - 2.2, 2.5
+     - 4.0, 4.2
+     - 3.1, 3.6
+   * - Vref error 2 ms after pd falls, 0 C and 70 C (%)
+     - at most 0.1
+     - not judged
+     - 0.018, 0.000
+     - not judged
+     - 0.007, 0.020
+   * - recovery after a 5 us pd pulse, after pd is released half way up a 100 us ramp, and after a 100 us pd pulse in a sag to 1.2 V (us)
+     - at most 500
+     - 297, 256, 99
+     - 435, 399, 244
+     - 185, 141, 32
+     - 339, 304, 157
+   * - peak Vref after the same three events (%)
+     - at most +10
+     - 2.6, 6.4, 2.9
+     - 1.8, 5.2, 2.0
+     - 3.1, 7.1, 5.3
+     - 2.6, 6.3, 2.9
+
+Supply events, same run (E). Each sag follows a settled start, with 10 us edges, and the
+paused ramp goes to 1.3 V in 10 us, holds 700 us and goes on to vdd in 10 us. Peaks are above
+the operating point, and the 2 ms rows are judged at slow and sf_cold, where the divider's lvt
+diodes carry the least current and drain slowest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow
+     - fast
+     - sf_cold
+   * - limit detector during the 1.2 V sag (V)
+     - at least 1, where the limit is reached
+     - 1.24
+     - 1.28
+     - low, both loops regulate
+     - 1.22
+   * - peak Vref after sags to 1.2 V and 1.4 V (%)
+     - at most +3
+     - 0.38, 3.06
+     - 0.79, 3.15
+     - 4.68, 4.27
+     - 1.88, 1.19
+   * - peak Vref after the paused ramp (%)
+     - at most +3
+     - 6.50
+     - 0.19
+     - 4.87
+     - 1.45
+   * - back within 1 % after sags to 1.2 V and 1.4 V (us)
+     - at most 500
+     - 52, 15
+     - 54, 26
+     - 24, 13
+     - 87, 8
+   * - back within 1 % after the paused ramp (us)
+     - at most 500
+     - 22
+     - 43
+     - 12
+     - 141
+   * - Vref error 2 ms after sags to 1.2 V and 1.4 V, and after the paused ramp (%)
+     - at most 0.1
+     - not judged
+     - 0.020, 0.011, 0.021
+     - not judged
+     - 0.004, 0.001, 0.001
+   * - abs(vdiv - ve1/2) 2 ms after the same (mV)
+     - at most 1
+     - not judged
+     - 0.12, 0.07, 0.13
+     - not judged
+     - 0.02, 0.00, 0.01
+   * - limit detector 400 to 800 us after a 10 us ramp to 1.62 V (uV)
+     - at most 0.1 V
+     - 3.5
+     - 5.0
+     - 0.02
+     - 0.05
+   * - peak Vref during a start from a 10 us ramp, 0 C and 70 C (%)
+     - at most +10
+     - 6.4, 6.1
+     - 5.2, 5.1
+     - 7.5, 7.1
+     - 6.3, 6.5
+
+The equaliser lets go after every start: its enable reads under 1 uV 800 us after a ramp to
+1.62 V at every corner. Where both loops regulate through the event (sags to 1.4 V, the sag to
+1.2 V at fast, the paused ramp at tt and fast), the peak is the 10 us supply step itself. It
+reaches vref through vg2, which lags the supply by tens of millivolts, and through the drain
+junctions of M3 and M5 to their wells on vdd, against the 2 pF on vref. Those cases miss +3 %
+and stand in the open items.
 
 The model
 ---------
@@ -545,13 +701,19 @@ from the return of the supply, and the band is 1 % of the operating point.
 
 .. image:: supply_events.png
 
+Recovery after a 400 us sag to 1.2 V and after pd falls at 0 C, at each corner (E). Time runs
+from the end of the event, and the band is 1 % of the operating point.
+
+.. image:: events.png
+
 Integration
 -----------
 
-The block needs vdd and vss only and has no enable. vref is the top of R3, fed by two current
-mirrors, so its source resistance is about 2.6 MOhm at DC. It must not carry a DC load: each
-nanoampere drawn lowers Vref by about 2.6 mV. A MOS gate is the intended load, and the
-junction of any switch on vref adds its leakage.
+The block needs vdd, vss and pd. pd is a vdd-domain input, high to stop the block, and must be
+tied to vss where the block is always on. vref is the top of R3, fed by two current mirrors, so
+its source resistance is about 2.6 MOhm at DC. It must not carry a DC load: each nanoampere
+drawn lowers Vref by about 2.6 mV. A MOS gate is the intended load, and the junction of any
+switch on vref adds its leakage.
 
 Capacitance on vref sits outside both loops, so it does not bear on their stability. It
 forms a pole with R3 (30 kHz with the 2 pF inside the block), which filters the output noise
@@ -559,13 +721,14 @@ and slows the output's settling after a disturbance. More capacitance at the com
 allowed, at the price of a slower start: Vref's last settling scales with R3 times the load.
 This follows from the topology; no bench has run with more than the 2 pF.
 
-From a supply ramp of 10 us, Vref is within 1 % in at most 315 us (slow, 0 C), and it
-overshoots to about 670 mV for some tens of microseconds while the VBE loop comes up. A
-supervisor should ignore its comparator for 500 us after power-up. After a dip of the supply
-the start-up cell and the divider's equaliser run again: Vref is back within 1 % in under
-90 us and within 0.05 % 2 ms later, for dips to 1.0, 0.5 and 0 V. A start from a slow (10 ms)
-supply ramp at slow and 0 C leaves Vref 0.16 % high 2 ms after the ramp, draining over
-milliseconds (Open items).
+From a supply ramp of 10 us, Vref is within 1 % in at most 432 us (slow, 0 C), and it
+overshoots by at most 7.5 % while the VBE loop comes up. After pd falls it is within 1 % in at
+most 435 us, with at most 7.1 % of overshoot. A supervisor should ignore its comparator for
+500 us after power-up and after every wake-up. After a dip or a sag of the supply the start-up
+cell, the hold and the divider's equaliser run again as needed: Vref is back within 1 % in at
+most 211 us and within 0.021 % 2 ms later. A step of the supply that both loops ride out
+reaches vref directly, by up to 6.5 % for 0.5 V in 10 us at tt, for some tens of microseconds
+(Open items).
 
 The block should sit beside the supervisor's comparator, with vref as a short route over
 ground and away from switching nets. Because of the 2.6 MOhm source, 1 fF of coupling from a
@@ -606,18 +769,23 @@ Resistors
 ---------
 
 The design holds 141 equal res_xhigh_po_1p41 segments of L = 135 um (about 200 kOhm each at
-tt) and two trim segments. Eighty of the equal segments degenerate the eight mirror units on
-vg, twenty-four the three units on vg2, five degenerate the VBE amplifier's output nfet, six
-make R1, and thirteen each go into R2 and R3 beside their trim segments (L = 66 um and 27 um).
-A further 143 narrow res_xhigh_po_0p35 segments (about 0.9 MOhm each) make the divider's
-equaliser string (60), the equaliser timer's leak (33) and the start-up cell's sink (50).
+tt) and two fractional segments. Eighty of the equal segments degenerate the eight mirror units
+on vg, twenty-four the three units on vg2, five degenerate the VBE amplifier's output nfet, six
+make R1, and thirteen each go into R2 and R3 beside their fractional segments (L = 83.3 um and
+36.59 um), which set R2 to 13.617 and R3 to 13.271 segments. A further 179 narrow
+res_xhigh_po_0p35 segments (about 0.8 MOhm each) make the divider's equaliser string (60), the
+equaliser timer's leak (33), the start-up cell's sink (50), the kick's limit (2), the output
+nfet's replica (8) and the hold's string (26).
 
 Open items
 ----------
 
-One case of the project's own is missed and stands in ``signoff/pending``. A start from a
-10 ms supply ramp at slow and 0 C leaves Vref 0.157 % high (at most 0.1 %) 2 ms after the
-ramp, with vdiv 0.96 mV off ve1/2 (at most 1), because the VBE amplifier winds up at its limit
-and overshoots after the equaliser lets go (R, commit 52fe798). Three timers for the
-equaliser were tried (design notes). At fast the run on commit fec42d4 did not finish in 30
-minutes.
+Two rows of the project's own are missed and stand in ``signoff/pending``. Vref peaks 4.68 %
+above its operating point after a 400 us sag to 1.2 V at fast and 3.06 to 4.27 % after a sag to
+1.4 V at tt, slow and fast, and 6.50 % at tt and 4.87 % at fast after the ramp paused at
+1.3 V steps on to vdd (at most 3 %), in the CI run on commit 59b7069. Neither loop reaches its
+limit in these cases, and the peak is the supply step itself. Three capacitors from the mirror
+gates to vdd were tried (design notes), and none met the row.
+
+A start from a 10 ms supply ramp, recorded outside CI on commit 59b7069, now meets its
+2 ms figures at tt, slow and fast (Records of the long runs).

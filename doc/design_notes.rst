@@ -186,8 +186,9 @@ output nfet with that of a sixth-scale replica whose drain sits on vdd. The two 
 the output nfet is saturated, also while vg2 slews, and part only once vg2 has no room left.
 The detector or the kick starts a hold of about 25 us, which pulls drive down
 and empties the equaliser's timer. With the hold, a 400 us sag to 1.2 V leaves a peak of
-0.70 % at slow and 0.48 % at typical after the supply returns, and the detector fires in every
-such sag (``signoff sim`` of supply_sag on the schematic of the new cells).
+0.79 % at slow, 0.38 % at typical and 1.88 % at sf_cold after the supply returns, and the
+detector fires in each of those sags (CI run on commit 59b7069). At fast and 70 C both loops
+still regulate at 1.2 V.
 
 The hold first pulled drive to vss. The output nfet then conducted nothing until drive had
 slewed back through about 0.45 V, which cost some 150 us at slow after every hold. The hold now
@@ -228,6 +229,11 @@ overshoots by about a third. Start-up runs of the whole reference at slow, 0 C:
 The amplifier now has 15 pF. A second capacitor on the hold node (2 pF in all) made no
 difference to the start.
 
+The start-up cell's kick pulled vg to vss with tens of microamperes. After pd fell at full
+supply every mirror unit then drove vref to 14.6 % above its operating point at fast and 70 C
+before the error loop caught up. Two narrow segments in the kick's source hold it under a
+microampere, which brings that peak to 4.2 % and adds about 15 us to the start at slow.
+
 Power-down first triggered the hold as well as its own switches. With the pd switch on drive
 left out, the hold still pulled drive to floor, and the standby current at typical rose only
 from 0.72 nA to 0.96 nA, inside its 1 nA row, so a missing switch would have gone unnoticed.
@@ -250,6 +256,13 @@ The op bench took its figures from a .op, which lands on a false root in a few m
 samples although the transient of the same sample settles normally. Its figures now come from
 the settled end of the supply-ramp transient. The psrr, stability and noise benches run that
 transient first and print only when their .op agrees with its end within 0.1 %.
+
+With 15 pF on the VBE amplifier's output, one of the 30 mismatch samples of the op bench
+(sample 19 at tt) still moved by 0.022 % between 700 and 800 us, and the bench gave it no
+figure, so sigma/mean could not be formed. The op bench now runs 1 ms and compares 900 and
+1000 us. The tc bench stalled once at sf_cold and 60 C in the same way as the 10 ms ramp
+(Simulation), and now runs its transients with a vntol of 0.1 mV, which left the box at tt at
+28.58 ppm/C, as with the sign-off tolerances.
 
 With the slower start of the VBE loop, the tc bench's 700 us transients were still moving by
 70 to 90 uV per 100 us at 50 to 70 C at slow, and it gave no figure. Each temperature now runs

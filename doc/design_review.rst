@@ -12,7 +12,7 @@ ramps and power-down added DR22 to DR26. Every finding below was accepted.
 The last column names the bench, test or run that covers each finding, with its result. Unless
 a row names another run, the figures of DR1 to DR17 come from ``signoff run
 signoff/gainmatch.toml`` on commit 50d3988, and those of DR18 to DR28 from the same command in
-the CI run on commit RUNCOMMIT, both with the three drawn cells extracted.
+the CI run on commit 59b7069, both with the three drawn cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -87,9 +87,9 @@ the CI run on commit RUNCOMMIT, both with the three drawn cells extracted.
      - Coefficients read from the kit's card at each resistor corner. The CTAT weight is
        centred between the simulated and predicted figures.
      - tests/test_model.py (R(70 C)/R(25 C) = 0.894 and R(0 C)/R(25 C) = 1.063 at 2 kOhm/sq,
-       and the card's line parsed at each resistor corner), passing; make model on 50d3988
-       predicts 19.1 ppm/C at tt with the coefficient against 39.2 ppm/C without it. The CTAT
-       weight was not centred between them, as both lie within 50 ppm/C.
+       and the card's line parsed at each resistor corner), passing. The CTAT weight is now
+       centred: tc_typ_30 (28.6 ppm/C as simulated at tt) and tc_silicon_typ (28.5 ppm/C from the
+       model_tc bench with the coefficient), both at most 30, in the CI run on 59b7069.
    * - DR8
      - The resistor tally is 37 to 78 MOhm, not 20, once every pfet on vg carries the same drop.
      - serious
@@ -181,7 +181,7 @@ the CI run on commit RUNCOMMIT, both with the three drawn cells extracted.
      - A limit detector compares the output nfet's source with that of a sixth-scale replica
        whose drain sits on vdd. The detector or the kick starts a hold of about 25 us that pulls
        the drive node to the output nfet's threshold (DR22).
-     - windup_peak (supply_sag, 400 us at 1.2 V) at tt, slow and sf_cold: at most WINDUP %
+     - windup_peak (supply_sag, 400 us at 1.2 V) at tt, slow and sf_cold: at most 1.88 %
        (limit 3). limit_fires: the detector asserted in every such sag. The planted fault
        discharge_gated_by_pd, caught by windup_peak.
    * - DR19
@@ -189,7 +189,7 @@ the CI run on commit RUNCOMMIT, both with the three drawn cells extracted.
        after the supply returns.
      - serious
      - The hold empties the equaliser's timer.
-     - sag_late and sag_vdiv at slow and sf_cold: at most SAGLATE % and SAGVDIV mV 2 ms after the
+     - sag_late and sag_vdiv at slow and sf_cold: at most 0.020 % and 0.12 mV 2 ms after the
        supply returns (limits 0.1 % and 1 mV).
    * - DR20
      - On a ramp that pauses at 1.3 V the timer counts while the VBE loop is at its limit, and
@@ -197,8 +197,8 @@ the CI run on commit RUNCOMMIT, both with the three drawn cells extracted.
      - serious
      - The hold resets the timer while the limit detector is asserted, and the CTAT leg now
        returns from below, so the vdiv side of the pair carries its share only near balance.
-     - supply_pause at every corner: pause_recovery at most PAUSEREC us, pause_late and
-       pause_vdiv at most PAUSELATE % and PAUSEVDIV mV at slow and sf_cold. Its peak row is
+     - supply_pause at every corner: pause_recovery at most 141 us, pause_late and
+       pause_vdiv at most 0.021 % and 0.13 mV at slow and sf_cold. Its peak row is
        missed (DR22).
    * - DR21
      - gm_load is placed by the benches, not by gm_top, so the block as placed has no output
@@ -213,8 +213,8 @@ the CI run on commit RUNCOMMIT, both with the three drawn cells extracted.
      - The stored charge is removed instead, by the hold of DR18, and nothing sits on drive in
        normal operation. Drive goes to a diode of four times the output nfet's width rather than
        to vss, because from vss it slewed 0.45 V before the output stage conducted.
-     - windup_peak as in DR18; gain_vbe at least GAINVBE dB and pm_vbe at least PMVBE deg;
-       psrr_margin at least PSRR dB. The peak after a 1.4 V sag, after a sag to 1.2 V at fast and
+     - windup_peak as in DR18; gain_vbe at least 62.5 dB and pm_vbe at least 68.8 deg;
+       psrr_margin at least 57.4 dB. The peak after a 1.4 V sag, after a sag to 1.2 V at fast and
        after the paused ramp, where neither loop reaches its limit, is the supply step itself
        and misses 3 % (sag_peak, pause_peak, listed in signoff/pending with three attempts).
    * - DR23
@@ -224,7 +224,7 @@ the CI run on commit RUNCOMMIT, both with the three drawn cells extracted.
      - pd pulls vg and vg2 to vdd and drive to vss through switches of its own, gates the kick
        off and empties the timer. Every switch on vg, vg2, drive or the timer has L of at least
        0.5 um.
-     - powerdown at every corner: idd_pd_typ IDDTT nA at tt (limit 1), idd_pd at most IDDMAX nA
+     - powerdown at every corner: idd_pd_typ 0.72 nA at tt (limit 1), idd_pd at most 1.03 nA
        at both temperature ends (limit 10); tc_corners with the switches in place. The planted
        fault no_pd_switch_on_drive, caught by idd_pd_typ.
    * - DR24
@@ -240,7 +240,7 @@ the CI run on commit RUNCOMMIT, both with the three drawn cells extracted.
      - The detector compares two sources of the same kind of device (DR18), so it holds no
        level of its own.
      - limit_quiet and equaliser_let_go after a 10 us ramp to 1.62 V at every corner (the
-       detector at most LIMQ V, enable at most ENAB V); limit_fires in the 1.2 V sag.
+       detector at most 5 uV, enable at most 0.5 uV); limit_fires in the 1.2 V sag.
    * - DR26
      - The new rows bring CI to about 30 to 34 minutes.
      - serious

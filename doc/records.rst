@@ -140,31 +140,52 @@ bound its interval crosses.
 Start from a 10 ms supply ramp
 ------------------------------
 
-``make ramp`` ran the supply_ramp bench on commit fec42d4 at tt, slow and fast, and the slow
-corner again on commit 52fe798, after the divider's midpoint switch was shortened and its
-enable slowed. The figures are taken 2 ms after the ramp ends, against the .op value.
+``make ramp`` ran the supply_ramp bench at tt, slow and fast on commit 59b7069, with the
+limit detector, the hold and the bench's transient vntol of 0.1 mV in place, and earlier runs
+are kept below. The figures are taken 2 ms after the ramp ends, against the .op value. Each run
+is one ngspice thread. Its time is the run's wall time on 8 cores with the three runs and three
+model_tc runs at once.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - result
+     - time
+   * - tt (59b7069)
+     - met: Vref within 1 % as the ramp ends, 0.00002 % off 2 ms later, vdiv within 0.001 mV,
+       peak 0.02 % above the operating point
+     - 309 s
+   * - slow (59b7069)
+     - met: Vref within 1 % as the ramp ends, 0.015 % off 2 ms later (at most 0.1 %), vdiv
+       0.090 mV off ve1/2 (at most 1 mV), peak 0.05 %
+     - 284 s
+   * - fast (59b7069)
+     - met: Vref within 1 % as the ramp ends, 0.00008 % off 2 ms later, vdiv within 0.001 mV,
+       peak 0.02 %
+     - 257 s
    * - tt (fec42d4)
      - met: Vref within 1 % as the ramp ends, under 0.0001 % off 2 ms later, vdiv within 0.001 mV
+     -
    * - slow (fec42d4)
      - missed: vdiv 1.07 mV off ve1/2 and Vref 0.18 % off 2 ms after the ramp (at most 1 mV
        and 0.1 %). The waveform of the same deck has Vref 0.4 % high as the ramp ends.
+     -
    * - slow (52fe798)
      - missed: vdiv 0.96 mV off ve1/2 (met) and Vref 0.157 % off (at most 0.1 %) 2 ms after
        the ramp
+     -
    * - fast (fec42d4)
      - no figure: ngspice had not finished the 12 ms transient after 30 minutes
+     -
 
-At slow the VBE loop is at its limit (vg2 near 0.1 V) from about 1.05 V to 1.37 V of supply,
-and when it comes out its amplifier's output has wound up on its 10 pF, so the loop overshoots
-(vr2 40 mV above vdiv) for about 0.6 ms after the equaliser has let go. The pair's gate charge
-moves vdiv by several millivolts, which the lvt divider drains only slowly at 0 C. The three
-timers tried are in the design notes.
+Before the hold, the VBE loop was at its limit (vg2 near 0.1 V) at slow from about 1.05 V to
+1.37 V of supply, and when it came out its amplifier's output had wound up, so the loop
+overshot (vr2 40 mV above vdiv) for about 0.6 ms after the equaliser had let go, and the lvt
+divider drained the pair's gate charge only slowly at 0 C. The limit detector now starts the
+hold throughout that stretch, which keeps drive down and the timer empty, so the equaliser
+lets go only once the loop regulates. The stall at fast is described in the design notes
+(Simulation).
 
 The model over temperature, supply and mismatch
 -----------------------------------------------

@@ -2,7 +2,7 @@
 
 gainmatch-reference is an untrimmed 0.6 V bandgap reference hard block on SKY130 (sky130A)
 for the always-on supervisor and sleep-mode rail of a power-management chip. It draws about
-1.25 uA from a 1.62 to 1.98 V supply and works from 0 to 70 C.
+1.28 uA from a 1.62 to 1.98 V supply and works from 0 to 70 C.
 
 It is a current-mode (Banba) reference whose core makes only the PTAT current, after the
 variability-aware design of F. Cucchi, S. Di Pascoli and G. Iannaccone, "Variability-aware
@@ -33,45 +33,66 @@ onto R2. Both currents sum into R3:
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/gainmatch.toml` on commit
-50d3988, which ended SIGNOFF PASS, with gm_core, gm_ota_err and gm_outmirror extracted from
-their layouts (capacitance only) and the other cells as schematics, and from the model (`make
-model`) on the same commit.
-Corners are tt (1.8 V, 27 C), slow (ss, high R and C, 1.62 V, 0 C), fast (ff, low R and C,
-1.98 V, 70 C) and sf_cold (sf, 1.62 V, 0 C), the crossing with the lowest rejection. The
-mismatch row uses 30 fixed-seed samples at tt. The datasheet gives every figure at every corner.
+The figures below come from the CI run (.ci/run in a clean clone) on commit 59b7069, whose
+`signoff run signoff/gainmatch.toml` ended SIGNOFF OPEN with only its two rows that stand in
+`signoff/pending` missed. gm_core, gm_ota_err and gm_outmirror were extracted from their layouts
+(capacitance only) and the other cells simulated as schematics. Corners are tt (1.8 V, 27 C),
+slow (ss, high R and C, 1.62 V, 0 C), fast (ff, low R and C, 1.98 V, 70 C) and sf_cold (sf,
+1.62 V, 0 C), the crossing with the lowest rejection. The mismatch row uses 30 fixed-seed
+samples at tt. The datasheet gives every figure at every corner.
 
 | figure | limit | result | worst at | bench |
 |---|---|---|---|---|
-| Vref at tt | 594 to 606 mV | 600.02 mV | tt | op |
-| Vref at every corner | 582 to 618 mV | 598.08 to 600.28 mV | fast | op |
-| sigma/mean of Vref, 30 samples | at most 0.6 % | 0.290 % | tt | op |
-| box temperature coefficient at tt | at most 50 ppm/C | 38.3 ppm/C | tt | tc |
-| box temperature coefficient at every corner | at most 100 ppm/C | 38.7 ppm/C | slow | tc |
-| rejection at 100 Hz | at least 40 dB | 57.5 dB | sf_cold | psrr |
-| supply current at tt | at most 1.5 uA | 1.246 uA | tt | op |
-| start-up to 1 %, 0 and 70 C | at most 500 us | 315 us | slow, 0 C | startup |
+| Vref at tt | 594 to 606 mV | 599.98 mV | tt | op |
+| Vref at every corner | 582 to 618 mV | 598.36 to 599.98 mV | fast | op |
+| sigma/mean of Vref, 30 samples | at most 0.6 % | 0.374 % | tt | op |
+| box temperature coefficient at tt | at most 50 ppm/C | 28.6 ppm/C | tt | tc |
+| box temperature coefficient at every corner | at most 100 ppm/C | 28.9 ppm/C | fast | tc |
+| rejection at 100 Hz | at least 40 dB | 57.4 dB | sf_cold | psrr |
+| supply current at tt | at most 1.5 uA | 1.282 uA | tt | op |
+| start-up to 1 %, 0 and 70 C | at most 500 us | 432 us | slow, 0 C | startup |
 | error loop phase margin, 0 and 70 C | at least 50 deg | 60.7 deg | fast, 0 C | stb_core |
-| VBE loop phase margin, 0 and 70 C | at least 50 deg | 61.7 deg | fast, 70 C | stb_vbe |
-| output noise at 1 kHz, tt | at most 3 uV/rtHz | 1.15 uV/rtHz | tt | noise |
-| model against transistors, 0 and 70 C | at most 3 mV | 0.26 mV | sf_cold, 70 C | model |
-| stretch: sigma/mean | at most 0.4 % | 0.290 % | tt | op |
+| VBE loop phase margin, 0 and 70 C | at least 50 deg | 68.8 deg | fast, 70 C | stb_vbe |
+| output noise at 1 kHz, tt | at most 3 uV/rtHz | 1.16 uV/rtHz | tt | noise |
+| model against transistors, 0 and 70 C | at most 3 mV | 0.17 mV | slow, 0 C | model |
+| stretch: sigma/mean | at most 0.4 % | 0.374 % | tt | op |
 | stretch: rejection at 100 kHz | at least 20 dB | 26.1 dB | fast | psrr |
 
+Rows of the project's own on supply events and power-down, same run:
+
+| figure | limit | result | worst at | bench |
+|---|---|---|---|---|
+| peak Vref after a 400 us sag to 1.2 V that reaches the VBE loop's limit | at most +3 % | +1.88 % | sf_cold | supply_sag |
+| peak Vref after any 400 us sag to 1.2 or 1.4 V | at most +3 % | +4.68 % (missed) | fast, 1.2 V | supply_sag |
+| peak Vref after a ramp paused 700 us at 1.3 V | at most +3 % | +6.50 % (missed) | tt | supply_pause |
+| Vref back within 1 % after a sag or a paused ramp | at most 500 us | 141 us | sf_cold, paused ramp | supply_sag, supply_pause |
+| peak Vref during a start from a 10 us ramp, 0 and 70 C | at most +10 % | +7.49 % | fast, 0 C | startup |
+| peak Vref after pd falls, and after the pd events | at most +10 % | +7.14 % | fast, pd released during a ramp | powerdown, pd_events |
+| Vref within 1 % after pd falls, and after the pd events | at most 500 us | 435 us | slow, 5 us pd pulse | powerdown, pd_events |
+| Vref and vdiv error 2 ms after a sag, a paused ramp or a wake-up (slow, sf_cold) | at most 0.1 % and 1 mV | 0.021 % and 0.13 mV | slow | all three |
+| supply current with pd high, tt | at most 1 nA | 0.72 nA | tt | powerdown |
+| supply current with pd high, 0 and 70 C | at most 10 nA | 1.03 nA | fast, 70 C | powerdown |
+| box temperature coefficient at tt, as simulated | at most 30 ppm/C | 28.6 ppm/C | tt | tc |
+| the model's box at tt with the resistors' coefficient | at most 30 ppm/C | 28.5 ppm/C | tt | model_tc |
+
+The two missed rows are cases where neither loop reaches its limit: the 10 us supply step
+itself reaches vref through the lag of vg2 and the drain junctions of M3 and M5, against the
+block's 2 pF (design notes). Both stand in `signoff/pending` with three recorded attempts.
+
 The model takes its parameters from block simulations at each corner and predicts what CI
-cannot afford to simulate: sigma/mean 0.366 % term by term (two 300-sample runs of `make
-mismatch` give 0.349 % and 0.372 %, pooled 0.361 %), 1.10 uV/rtHz of noise at 1 kHz
-against the bench's 1.15, and a box temperature coefficient of 19.1 ppm/C at tt once the
-resistors' own coefficient, which ngspice drops, is put back (17.7 to 22.6 ppm/C at the other
-corners).
+cannot afford to simulate: sigma/mean 0.366 % term by term on commit 50d3988 (two 300-sample
+runs of `make mismatch` there give 0.349 % and 0.372 %, pooled 0.361 %), 1.10 uV/rtHz of
+noise at 1 kHz against the bench's 1.15, and the box temperature coefficient once the
+resistors' own coefficient, which ngspice drops, is put back (28.5 ppm/C at tt, and 26.9 to
+32.8 ppm/C at the other corners).
 
 Each drawn cell passes DRC, LVS and the whole reference's Vref with that cell extracted in its
-own configuration. Rows of the project's own in signoff/gainmatch.toml hold every headroom
-margin, each loop's gain, the divider error after start-up, a rejection of at least 46 dB, and
-the recovery from 50 us supply dips to 1.0, 0.5 and 0 V: back within 1 % in at most 87 us and
-within 0.046 % 2 ms later. Both planted circuit faults and the layout fault are caught. One
-case of the project's own is missed and stands in `signoff/pending` with its reason: a start
-from a 10 ms supply ramp at slow.
+own configuration. Rows of the project's own in signoff/gainmatch.toml also hold every headroom
+margin, each loop's gain, the divider error after start-up, a rejection of at least 46 dB, the
+recovery from 50 us supply dips to 1.0, 0.5 and 0 V, and a limit detector that stays quiet
+after a normal start and fires in a 1.2 V sag. All four planted faults (two in the divider,
+the drive discharge gated from pd, and a missing pd switch on drive) and the layout fault are
+caught.
 
 ## Blocks
 
@@ -102,16 +123,16 @@ Vref and only one array can give both a common centroid.
 
 On a machine of the project's kind, with ngspice, Magic, Netgen and `signoff` installed:
 
-    make op      # installs the Python packages, runs the op bench at tt, prints vref_mv and idd_ua
+    make op      # installs the Python packages, draws the layouts, runs the op bench at tt, prints vref_mv and idd_ua
     make test    # installs the Python packages, runs pytest, draws the layouts, then signoff run on every configuration
 
 `signoff` is the project's sign-off command, a tool that the project needs and does not
 contain. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 The block has no logic, so there is no logic flow to run and no Liberty view.
 SIGNOFF OPEN means that all that failed stands in `signoff/pending`. CI (.ci/run) installs
-the packages, runs `make test` and fails on SIGNOFF FAIL in any configuration. The run of
-signoff/gainmatch.toml named above spent 8 min 38 s on its rows and 2 min 3 s on its two
-circuit faults, on 8 cores, and each drawn cell's configuration takes about 40 s more.
+the packages, runs `make test` and fails on SIGNOFF FAIL in any configuration. The CI run
+named above took 26 min 55 s on 8 cores: 19 min 22 s for the rows of signoff/gainmatch.toml,
+5 min 4 s for its four circuit faults, and under a minute for each drawn cell's configuration.
 
 `make bench BENCH=tc CORNER=slow` runs one bench at one corner while designing, and `make
 layout` writes build/layout/CELL.gds for each drawn cell. Runs too long for CI are make targets
@@ -128,7 +149,7 @@ draws the datasheet's curves from the last sign-off run and those records.
 | layout | one Magic script for each drawn cell, using the kit's device generators |
 | circuits | one hand-written subcircuit per leaf cell, gm_loop and gm_top, and strings.py, which typed out the equal-segment resistor strings and the Q2 array in them |
 | benches | ngspice decks, their post scripts, the noise and model commands and the supervisor's input stage |
-| gainmatch | measurement code (box temperature coefficient, sigma over mean, settling time) and the error and noise model of Vref |
+| gainmatch | measurement code (box temperature coefficient, sigma over mean, settling time, peak) and the error and noise model of Vref |
 | signoff | the configuration of the whole reference, one of kind analog for each drawn cell, the copy of the locked limits, and the pending list |
 | tests | pytest known-answer tests, their inputs in tests/cases, planted faults in tests/faults |
 | doc | datasheet, design review, design notes, records of the long runs, and the scripts that draw their plots |
