@@ -94,6 +94,7 @@ xmfl1 floor floor vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.5
 xmfl2 floor floor vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfl3 floor floor vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfl4 floor floor vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* floor's own bias, a twentieth of the amplifier's bias diode
 xmfb floor pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pd switch: drive to vss, so the output nfet stops while pd holds vg2 at vdd
 xmpdd drive pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -112,7 +113,8 @@ xrr5 repstring4 repstring5 vss sky130_fd_pr__res_xhigh_po_0p35 l=135
 xrr6 repstring5 repstring6 vss sky130_fd_pr__res_xhigh_po_0p35 l=135
 xrr7 repstring6 repstring7 vss sky130_fd_pr__res_xhigh_po_0p35 l=135
 xrr8 repstring7 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=135
-* comparator on nsrc and repsource; tail a tenth of the amplifier's
+* comparator on nsrc and repsource; tail a tenth of the amplifier's, and a 4/4 pair,
+* 16 um2 a side for about 1.5 mv of offset against the 25 mv that the load sets
 xmct ctail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmca sensed nsrc ctail ctail sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcb sensed_ref repsource ctail ctail sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
