@@ -164,25 +164,46 @@ CIRCUIT = """gainmatch model: the whole reference at the same point
 .include {root}/circuits/gm_loop.spice
 .include {root}/circuits/gm_top.spice
 .include {root}/benches/supervisor_input.spice
+* KLU, since the default solver spent 162 s of a 226 s powerdown run at slow
+* refactoring its matrix; KLU gave the same standby current and 2 ms error in 36 s
+.options klu
 
-vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+* flat, so that the transient starts at the operating point; a start from zero
+* switches it to a 10 us ramp
+vsupply supply 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 rsupply supply vdd 100
 xdut vdd 0 0 vref gm_top
 xinput vref 0 supervisor_input
 
 .control
-* twice the op bench's run, because the divider's last fraction of a millivolt still
-* drains at 800 us at 0 C and the comparison wants the settled value
-tran 0.5u 1.6m uic
-meas tran vref_end avg v(vref) from=1.58m to=1.6m
-meas tran vref_late avg v(vref) from=1.48m to=1.5m
-meas tran ve1_end avg v(xdut.xloop.ve1) from=1.58m to=1.6m
-meas tran e2_end avg v(xdut.xloop.e2) from=1.58m to=1.6m
-meas tran vr1_end avg v(xdut.xloop.vr1) from=1.58m to=1.6m
-meas tran vdiv_end avg v(xdut.xloop.vdiv) from=1.58m to=1.6m
-meas tran vr2_end avg v(xdut.xloop.vr2) from=1.58m to=1.6m
-meas tran vg_end avg v(xdut.vg) from=1.58m to=1.6m
-meas tran vg2_end avg v(xdut.vg2) from=1.58m to=1.6m
+* The settled end of a transient from the operating point, where that is a running
+* core with the equaliser let go. Where newton lands on a false root of the kit's
+* resistor model instead, the run starts from zero on the ramp and lasts twice the op
+* bench's, because the divider's last fraction of a millivolt still drains at 800 us
+* at 0 C and the comparison wants the settled value.
+tran 1u 200u
+let vref_start = v(vref)[0]
+let dv_start = v(xdut.xloop.vr1)[0] - v(xdut.xloop.e2)[0]
+let enable_start = v(xdut.xloop.xdiv.enable)[0]
+if abs(vref_start - 0.6) gt 0.018 or dv_start lt 0.05 or enable_start gt 0.1
+  echo "model: no running core at the operating point (vref $&vref_start V), so from zero"
+  alter vsupply pwl = [ 0 0 10u {vdd} ]
+  tran 0.5u 1.6m uic
+end
+let last = length(time) - 1
+let stop = time[last]
+let end_from = stop - 20u
+let late_from = stop - 120u
+let late_to = stop - 100u
+meas tran vref_end avg v(vref) from=$&end_from to=$&stop
+meas tran vref_late avg v(vref) from=$&late_from to=$&late_to
+meas tran ve1_end avg v(xdut.xloop.ve1) from=$&end_from to=$&stop
+meas tran e2_end avg v(xdut.xloop.e2) from=$&end_from to=$&stop
+meas tran vr1_end avg v(xdut.xloop.vr1) from=$&end_from to=$&stop
+meas tran vdiv_end avg v(xdut.xloop.vdiv) from=$&end_from to=$&stop
+meas tran vr2_end avg v(xdut.xloop.vr2) from=$&end_from to=$&stop
+meas tran vg_end avg v(xdut.vg) from=$&end_from to=$&stop
+meas tran vg2_end avg v(xdut.vg2) from=$&end_from to=$&stop
 if abs(vref_end - 0.6) lt 0.018 and abs(vref_end - vref_late) lt 2e-4 * vref_end
   echo "circuit_vref = $&vref_end"
   echo "circuit_ve1 = $&ve1_end"

@@ -3,21 +3,18 @@ gainmatch psrr: supply rejection through the supply's source resistance
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
 
-vsupply supply 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
+vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 100
 xdut vdd 0 0 vref gm_top
 xinput vref 0 supervisor_input
 
 
 .control
-* the operating point must be the one that a supply ramp settles to, because newton
-* can land on a false root of the kit's resistor model. 0.3 % leaves room for the
-* divider's last drain at the end of the ramp.
-tran 1u 800u uic
-meas tran vref_settled avg v(vref) from=780u to=800u
+* newton can land on a false root of the kit's resistor model, so the operating point
+* must be a running core with the divider's equaliser let go
 op
 let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
-if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and abs(v(vref) - tran1.vref_settled) lt 3e-3 * v(vref)
+if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and v(xdut.xloop.xdiv.enable) lt 0.1
   ac dec 20 10 1meg
   let rejection = -db(v(vref))
   meas ac psrr_100hz_db find rejection at=100
@@ -26,7 +23,7 @@ if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and abs(v(vref) - tran1.vref_se
   echo "psrr_100khz_db = $&psrr_100khz_db"
   wrdata psrr.dat rejection
 else
-  echo "psrr: not running: vref $&v(vref) V, ramp end $&tran1.vref_settled V, dv(r1) $&dv_r1 V"
+  echo "psrr: not running: vref $&v(vref) V, dv(r1) $&dv_r1 V, enable $&v(xdut.xloop.xdiv.enable) V"
 end
 .endc
 .end

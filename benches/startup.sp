@@ -2,6 +2,9 @@ gainmatch startup: vref after a 10 us supply ramp
 .include $ROOT/circuits/gm_loop.spice
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
+* KLU, since the default solver spent 162 s of a 226 s powerdown run at slow
+* refactoring its matrix; KLU gave the same standby current and 2 ms error in 36 s
+.options klu
 
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 100
@@ -12,7 +15,7 @@ xinput vref 0 supervisor_input
 .control
 op
 let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
-let running = abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05
+let running = abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and v(xdut.xloop.xdiv.enable) lt 0.1
 if running
   let vref_op_mv = 1e3 * v(vref)
   echo "vref_op_mv = $&vref_op_mv"
@@ -20,7 +23,9 @@ else
   echo "startup: not running at the operating point: vref $&v(vref) V, dv(r1) $&dv_r1 V"
 end
 
-tran 0.25u 800u uic
+* 2 us output steps, since the step control still follows every edge: at slow and 0 c
+* 0.25 us gave the same settling time and a peak within 0.002 %
+tran 2u 800u uic
 wrdata startup.dat v(vref)
 let vdiv_error = v(xdut.xloop.vdiv) - v(xdut.xloop.ve1) / 2
 meas tran vdiv_error_500us find vdiv_error at=500u

@@ -10,19 +10,39 @@ gainmatch vref_cell: the whole reference with one drawn cell, settled after a su
 .include $ROOT/circuits/gm_loop.spice
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
+* KLU, since the default solver spent 162 s of a 226 s powerdown run at slow
+* refactoring its matrix; KLU gave the same standby current and 2 ms error in 36 s
+.options klu
 
-vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+* flat, so that the transient starts at the operating point; a start from zero
+* switches it to a 10 us ramp
+vsupply supply 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 rsupply supply vdd 100
 xdut vdd 0 0 vref gm_top
 xinput vref 0 supervisor_input
 
+* the settled end of a transient from the operating point, where that is a running core
+* with the equaliser let go, and otherwise from zero on the ramp for 1 ms
 .control
-save v(vref) v(xdut.xloop.vr1) v(xdut.xloop.e2)
-tran 1u 1m uic
-meas tran vref_end avg v(vref) from=0.95m to=1m
-meas tran vref_late avg v(vref) from=0.85m to=0.9m
+save v(vref) v(supply) v(xdut.xloop.vr1) v(xdut.xloop.e2) v(xdut.xloop.xdiv.enable)
+tran 1u 200u
+let vref_start = v(vref)[0]
+let dv_start = v(xdut.xloop.vr1)[0] - v(xdut.xloop.e2)[0]
+let enable_start = v(xdut.xloop.xdiv.enable)[0]
+if abs(vref_start - 0.6) gt 0.018 or dv_start lt 0.05 or enable_start gt 0.1
+  echo "vref_cell: no running core at the operating point (vref $&vref_start V), so from zero"
+  let vdd_set = v(supply)[0]
+  alter vsupply pwl = [ 0 0 10u $&vdd_set ]
+  tran 1u 1m uic
+end
+let stop = time[length(time) - 1]
+let end_from = stop - 50u
+let late_from = stop - 150u
+let late_to = stop - 100u
+meas tran vref_end avg v(vref) from=$&end_from to=$&stop
+meas tran vref_late avg v(vref) from=$&late_from to=$&late_to
 let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
-meas tran dv_end avg dv_r1 from=0.95m to=1m
+meas tran dv_end avg dv_r1 from=$&end_from to=$&stop
 
 * a settled, running core only
 if abs(vref_end - vref_late) lt 1e-3 * vref_end and dv_end gt 0.05
