@@ -181,11 +181,13 @@ xinput vref 0 supervisor_input
 * resistor model instead, the run starts from zero on the ramp and lasts twice the op
 * bench's, because the divider's last fraction of a millivolt still drains at 800 us
 * at 0 C and the comparison wants the settled value.
-tran 1u 200u
-let vref_start = v(vref)[0]
-let dv_start = v(xdut.xloop.vr1)[0] - v(xdut.xloop.e2)[0]
-let enable_start = v(xdut.xloop.xdiv.enable)[0]
-if abs(vref_start - 0.6) gt 0.018 or dv_start lt 0.05 or enable_start gt 0.1
+op
+let vref_start = v(vref)
+let dv_start = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
+let enable_start = v(xdut.xloop.xdiv.enable)
+if abs(vref_start - 0.6) lt 0.018 and dv_start gt 0.05 and enable_start lt 0.1
+  tran 1u 200u
+else
   echo "model: no running core at the operating point (vref $&vref_start V), so from zero"
   alter vsupply pwl = [ 0 0 10u {vdd} ]
   tran 0.5u 1.6m uic

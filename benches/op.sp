@@ -16,20 +16,23 @@ xinput vref 0 supervisor_input
 * The figures come from the end of a transient that must hold still, never from a .op
 * alone. It starts at the operating point when that is a running core with the equaliser
 * let go. In a few mismatch samples newton lands on a false root of the kit's resistor
-* model instead; those start from zero on the supply ramp and run 1 ms, because a few
-* samples still move by 0.02 % between 700 and 800 us while the equaliser lets go.
+* model instead, with a string at kilovolts, and a transient from there can stall; those
+* start from zero on the supply ramp and run 1 ms, because a few samples still move by
+* 0.02 % between 700 and 800 us while the equaliser lets go.
 .control
 save v(vref) v(supply) v(vdd) i(vsupply) v(xdut.vg) v(xdut.vg2) v(xdut.xloop.vr1) v(xdut.xloop.e2)
 + v(xdut.xloop.ve1) v(xdut.xloop.vr2) v(xdut.xloop.xdiv.enable) v(xdut.xloop.xerr.tail)
 + v(xdut.xloop.xcore.m1a_s) v(xdut.xloop.xvbe.tail) v(xdut.xloop.xvbe.drive)
 + v(xdut.xloop.xvbe.nsrc) v(xdut.xloop.xout.m4source)
-tran 1u 200u
-let vref_start = v(vref)[0]
-let dv_start = v(xdut.xloop.vr1)[0] - v(xdut.xloop.e2)[0]
-let enable_start = v(xdut.xloop.xdiv.enable)[0]
-if abs(vref_start - 0.6) gt 0.018 or dv_start lt 0.05 or enable_start gt 0.1
+op
+let vref_start = v(vref)
+let dv_start = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
+let enable_start = v(xdut.xloop.xdiv.enable)
+if abs(vref_start - 0.6) lt 0.018 and dv_start gt 0.05 and enable_start lt 0.1
+  tran 1u 200u
+else
   echo "op: no running core at the operating point (vref $&vref_start V, dv(r1) $&dv_start V, enable $&enable_start V), so from zero"
-  let vdd_set = v(supply)[0]
+  let vdd_set = v(supply)
   alter vsupply pwl = [ 0 0 10u $&vdd_set ]
   tran 1u 1m uic
 end

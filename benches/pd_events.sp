@@ -32,35 +32,41 @@ xdut vdd 0 pd vref gm_top
 xinput vref 0 supervisor_input
 
 .control
+* newton can land on a false root of the kit's resistor model, and a transient from
+* there can stall, so the run goes on only from a running core with the equaliser let go
 op
 let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
 let running = abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and v(xdut.xloop.xdiv.enable) lt 0.1
 let vref_op = v(vref)
 
 save v(vref) v(xdut.xloop.vdiv) v(xdut.xloop.ve1) v(xdut.xloop.vr1) v(xdut.xloop.e2)
-* 2 us output steps, since the step control still follows every edge: on a 5 us pd
-* pulse at tt, 0.5 us gave the same peak and recovery within 0.01 % and 0.1 us. Steps
-* of up to 10 us where nothing moves gave the same recovery within 0.4 us and the same
-* 2 ms error within 0.0002 % after a dip to 0 v at slow.
-* no uic: the transient starts at the operating point of its first supply, which for
-* event 2 is zero
-tran 2u 2.52m 0 10u
-let vdiv_error = v(xdut.xloop.vdiv) - v(xdut.xloop.ve1) / 2
-let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
-meas tran vref_end avg v(vref) from=2.5m to=2.52m
-meas tran dv_end avg dv_r1 from=2.5m to=2.52m
-meas tran vdiv_error_2ms find vdiv_error at=2.52m
+if running
+  * 2 us output steps, since the step control still follows every edge: on a 5 us pd
+  * pulse at tt, 0.5 us gave the same peak and recovery within 0.01 % and 0.1 us. Steps
+  * of up to 10 us where nothing moves gave the same recovery within 0.4 us and the same
+  * 2 ms error within 0.0002 % after a dip to 0 v at slow.
+  * no uic: the transient starts at the operating point of its first supply, which for
+  * event 2 is zero
+  tran 2u 2.52m 0 10u
+  let vdiv_error = v(xdut.xloop.vdiv) - v(xdut.xloop.ve1) / 2
+  let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
+  meas tran vref_end avg v(vref) from=2.5m to=2.52m
+  meas tran dv_end avg dv_r1 from=2.5m to=2.52m
+  meas tran vdiv_error_2ms find vdiv_error at=2.52m
 
-if op1.running and abs(vref_end - op1.vref_op) lt 1e-2 * op1.vref_op and dv_end gt 0.05
-  let vref_op_mv = 1e3 * op1.vref_op
-  let vdiv_2ms_mv = 1e3 * abs(vdiv_error_2ms)
-  echo "vref_op_mv = $&vref_op_mv"
-  echo "event_end_us = 520"
-  echo "vdiv_2ms_mv = $&vdiv_2ms_mv"
-  linearize v(vref)
-  wrdata recovery.dat v(vref)
+  if abs(vref_end - op1.vref_op) lt 1e-2 * op1.vref_op and dv_end gt 0.05
+    let vref_op_mv = 1e3 * op1.vref_op
+    let vdiv_2ms_mv = 1e3 * abs(vdiv_error_2ms)
+    echo "vref_op_mv = $&vref_op_mv"
+    echo "event_end_us = 520"
+    echo "vdiv_2ms_mv = $&vdiv_2ms_mv"
+    linearize v(vref)
+    wrdata recovery.dat v(vref)
+  else
+    echo "pd_events: not running at the end: vref $&vref_end V, operating point $&op1.vref_op V, dv(r1) $&dv_end V"
+  end
 else
-  echo "pd_events: not running at the end: vref $&vref_end V, operating point $&op1.vref_op V, dv(r1) $&dv_end V"
+  echo "pd_events: no running core at the operating point: vref $&vref_op V, dv(r1) $&dv_r1 V"
 end
 .endc
 .end

@@ -17,7 +17,8 @@ xinput vref 0 supervisor_input
 * kit's resistor model (thousands of volts on one string), so every temperature gets
 * its own transient and its settled end is taken. The transient starts at that
 * temperature's operating point when that is a running core with the equaliser let go,
-* and from zero on the supply ramp otherwise.
+* and from zero on the supply ramp otherwise, because a transient from a false root can
+* stall.
 .control
 save v(vref) v(supply) v(xdut.xloop.vr1) v(xdut.xloop.e2) v(xdut.xloop.xdiv.enable)
 setplot const
@@ -27,22 +28,24 @@ let k = 0
 while k lt 8
   let t = const.temperature[k]
   option temp = $&t
-  tran 1u 200u
-  let vref_start = v(vref)[0]
-  let dv_start = v(xdut.xloop.vr1)[0] - v(xdut.xloop.e2)[0]
-  let enable_start = v(xdut.xloop.xdiv.enable)[0]
-  if abs(vref_start - 0.6) gt 0.018 or dv_start lt 0.05 or enable_start gt 0.1
+  op
+  let vref_start = v(vref)
+  let dv_start = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
+  let enable_start = v(xdut.xloop.xdiv.enable)
+  let vdd_set = v(supply)
+  set supply_level = "$&vdd_set"
+  if abs(vref_start - 0.6) lt 0.018 and dv_start gt 0.05 and enable_start lt 0.1
+    tran 1u 200u
+  else
     echo "tc: no running core at the operating point at $&t C (vref $&vref_start V, dv(r1) $&dv_start V, enable $&enable_start V), so from zero"
-    let vdd_set = v(supply)[0]
-    destroy
-    alter vsupply pwl = [ 0 0 10u $&vdd_set ]
+    alter vsupply pwl = [ 0 0 10u $supply_level ]
     * A vntol of 0.1 mv for this start alone: at sf_cold and 60 c newton chattered on
     * the inner nodes of a subthreshold stack that is still off early in the ramp, and
     * the run stalled. It moves the settled Vref by well under the box's span.
     option vntol=1e-4
     tran 1u 1.2m uic
     option vntol=1e-7
-    alter vsupply pwl = [ 0 $&vdd_set 1 $&vdd_set ]
+    alter vsupply pwl = [ 0 $supply_level 1 $supply_level ]
   end
   let last = length(time) - 1
   let stop = time[last]
@@ -59,7 +62,8 @@ while k lt 8
   else
     let const.settled[k] = vref_end
   end
-  destroy
+  destroy all
+  setplot const
   let k = k + 1
 end
 setplot const

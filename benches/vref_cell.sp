@@ -22,16 +22,19 @@ xdut vdd 0 0 vref gm_top
 xinput vref 0 supervisor_input
 
 * the settled end of a transient from the operating point, where that is a running core
-* with the equaliser let go, and otherwise from zero on the ramp for 1 ms
+* with the equaliser let go, and otherwise (a false root of the kit's resistor model) from
+* zero on the ramp for 1 ms
 .control
 save v(vref) v(supply) v(xdut.xloop.vr1) v(xdut.xloop.e2) v(xdut.xloop.xdiv.enable)
-tran 1u 200u
-let vref_start = v(vref)[0]
-let dv_start = v(xdut.xloop.vr1)[0] - v(xdut.xloop.e2)[0]
-let enable_start = v(xdut.xloop.xdiv.enable)[0]
-if abs(vref_start - 0.6) gt 0.018 or dv_start lt 0.05 or enable_start gt 0.1
+op
+let vref_start = v(vref)
+let dv_start = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
+let enable_start = v(xdut.xloop.xdiv.enable)
+if abs(vref_start - 0.6) lt 0.018 and dv_start gt 0.05 and enable_start lt 0.1
+  tran 1u 200u
+else
   echo "vref_cell: no running core at the operating point (vref $&vref_start V), so from zero"
-  let vdd_set = v(supply)[0]
+  let vdd_set = v(supply)
   alter vsupply pwl = [ 0 0 10u $&vdd_set ]
   tran 1u 1m uic
 end
