@@ -164,9 +164,6 @@ CIRCUIT = """gainmatch model: the whole reference at the same point
 .include {root}/circuits/gm_loop.spice
 .include {root}/circuits/gm_top.spice
 .include {root}/benches/supervisor_input.spice
-* KLU, since the default solver spent 162 s of a 226 s powerdown run at slow
-* refactoring its matrix; KLU gave the same standby current and 2 ms error in 36 s
-.options klu
 
 * flat, so that the transient starts at the operating point; a start from zero
 * switches it to a 10 us ramp

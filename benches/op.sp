@@ -2,9 +2,10 @@ gainmatch op: the settled end of a transient from the operating point
 .include $ROOT/circuits/gm_loop.spice
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
-* KLU, since the default solver spent 162 s of a 226 s powerdown run at slow
-* refactoring its matrix; KLU gave the same standby current and 2 ms error in 36 s
-.options klu
+
+* The default solver, not KLU as in the event benches: with KLU the .op of mismatch samples
+* 252 and 284 at tt overflowed in the kit's resistor model on its way to a sound solution,
+* and ngspice's error voids the run.
 
 * flat, so that the transient starts at the operating point; a start from zero
 * replaces it with a 10 us ramp

@@ -2,9 +2,6 @@ gainmatch tc: vref from 0 to 70 C at the corner's process and supply
 .include $ROOT/circuits/gm_loop.spice
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
-* KLU, since the default solver spent 162 s of a 226 s powerdown run at slow
-* refactoring its matrix; KLU gave the same standby current and 2 ms error in 36 s
-.options klu
 
 * flat, so that each transient starts at the operating point; a start from zero
 * switches it to a 10 us ramp
