@@ -99,13 +99,13 @@ Results
 -------
 
 Every transistor figure below comes from ``signoff run signoff/gainmatch.toml`` in the CI run
-on commit 59b7069, with gm_core, gm_ota_err and gm_outmirror extracted from their layouts
+on commit 582b64f, with gm_core, gm_ota_err and gm_outmirror extracted from their layouts
 (capacitance only) and the VBE amplifier, the divider, the start-up cell, the control cell and
 the load as schematics (marked E). signoff calls such a mixed run "on the schematic". Model
 figures (marked M) come from the model benches of the same run, or from ``make model`` on commit
 50d3988 where marked M50, and figures marked R from the records of the long runs, which name
-their commits. The model_tc figures at slow, fast and sf_cold come from ``signoff sim`` of that
-bench on the same circuit, since the CI run on 59b7069 judged it at tt only.
+their commits. The tc, model and psrr benches read the operating point, and the event benches
+meet their event 100 us into a transient from it (design notes, Sign-off time).
 
 .. list-table::
    :header-rows: 1
@@ -133,10 +133,10 @@ bench on the same circuit, since the CI run on 59b7069 judged it at tt only.
      - E, op; R; M50
    * - box temperature coefficient, 0 to 70 C (ppm/C)
      - 50 at tt, 100 elsewhere
-     - 28.6
-     - 28.1
+     - 29.1
+     - 30.7
      - 28.9
-     - 21.8
+     - 24.3
      - E, tc
    * - the same, with the resistors' coefficient (ppm/C)
      - 30 at tt (own row), 100 elsewhere (own row)
@@ -171,7 +171,7 @@ bench on the same circuit, since the CI run on 59b7069 judged it at tt only.
      - 329, 243
      - 432, 319
      - 243, 180
-     - 336, 252
+     - 336, 251
      - E, startup
    * - error loop phase margin, 0 C and 70 C (deg)
      - at least 50
@@ -196,10 +196,10 @@ bench on the same circuit, since the CI run on 59b7069 judged it at tt only.
      - E, noise; M50
    * - model against transistors, 0 C and 70 C (mV)
      - at most 3
-     - 0.03, 0.00
-     - 0.17, 0.01
-     - 0.00, 0.00
-     - 0.08, 0.13
+     - 0.004, 0.003
+     - 0.005, 0.003
+     - 0.001, 0.003
+     - 0.002, 0.002
      - E and M, model
 
 The noise figure restores the thermal noise of every res_xhigh_po body, which the kit's model
@@ -301,27 +301,27 @@ Each margin is a row of the project's own, same run (E).
    * - VBE amplifier tail VSD
      - 100
      - 580
-     - 320
+     - 321
      - 881
      - 287
    * - VBE pair VSD on its drive side
      - 100
-     - 537
-     - 569
-     - 485
-     - 641
+     - 539
+     - 571
+     - 486
+     - 643
    * - VBE output nfet VDS
      - 100
-     - 529
-     - 257
-     - 849
-     - 223
+     - 533
+     - 262
+     - 853
+     - 228
    * - M4 VSD
      - 200
-     - 1236
-     - 1018
-     - 1477
-     - 1020
+     - 1238
+     - 1021
+     - 1479
+     - 1022
 
 Operating modes
 ---------------
@@ -340,8 +340,8 @@ emptied. vref falls to vss through R3. Every switch on vg, vg2, drive or the tim
 least 0.5 um, so that its leakage stays in the picoamperes at fast and 70 C. When pd falls the
 block starts as from a supply ramp.
 
-Power-down and wake-up, same run (E). pd rises 700 us after a settled start, the current is
-averaged 0.5 to 1 ms later, and pd falls after 1 ms.
+Power-down and wake-up, same run (E). pd rises 100 us into a transient from the operating
+point, the current is averaged 0.5 to 1 ms later, and pd falls after 1 ms.
 
 .. list-table::
    :header-rows: 1
@@ -356,8 +356,8 @@ averaged 0.5 to 1 ms later, and pd falls after 1 ms.
      - at most 10, and 1 at 27 C at tt
      - 0.67, 0.84 (0.72 at 27 C)
      - 0.60, 0.76
-     - 0.84, 1.03
-     - 0.60, 0.78
+     - 0.83, 1.03
+     - 0.60, 0.77
    * - wake-up to 1 % after pd falls, 0 C and 70 C (us)
      - at most 500
      - 310, 229
@@ -368,7 +368,7 @@ averaged 0.5 to 1 ms later, and pd falls after 1 ms.
      - at most +10
      - 3.1, 3.3
      - 2.2, 2.5
-     - 4.0, 4.2
+     - 4.0, 4.1
      - 3.1, 3.6
    * - Vref error 2 ms after pd falls, 0 C and 70 C (%)
      - at most 0.1
@@ -385,14 +385,14 @@ averaged 0.5 to 1 ms later, and pd falls after 1 ms.
    * - peak Vref after the same three events (%)
      - at most +10
      - 2.6, 6.4, 2.9
-     - 1.8, 5.2, 2.0
+     - 1.9, 5.2, 2.0
      - 3.1, 7.1, 5.3
      - 2.6, 6.3, 2.9
 
-Supply events, same run (E). Each sag follows a settled start, with 10 us edges, and the
-paused ramp goes to 1.3 V in 10 us, holds 700 us and goes on to vdd in 10 us. Peaks are above
-the operating point, and the 2 ms rows are judged at slow and sf_cold, where the divider's lvt
-diodes carry the least current and drain slowest.
+Supply events, same run (E). Each sag starts 100 us into a transient from the operating
+point, with 10 us edges, and the paused ramp goes to 1.3 V in 10 us, holds 700 us and goes on
+to vdd in 10 us. Peaks are above the operating point, and the 2 ms rows are judged at slow and
+sf_cold, where the divider's lvt diodes carry the least current and drain slowest.
 
 .. list-table::
    :header-rows: 1
@@ -405,28 +405,28 @@ diodes carry the least current and drain slowest.
      - sf_cold
    * - limit detector during the 1.2 V sag (V)
      - at least 1, where the limit is reached
-     - 1.24
+     - 1.23
      - 1.28
      - low, both loops regulate
      - 1.22
    * - peak Vref after sags to 1.2 V and 1.4 V (%)
      - at most +3
      - 0.38, 3.06
-     - 0.79, 3.15
+     - 0.81, 3.20
      - 4.68, 4.27
-     - 1.88, 1.19
+     - 1.90, 1.43
    * - peak Vref after the paused ramp (%)
      - at most +3
      - 6.50
-     - 0.19
+     - 0.21
      - 4.87
-     - 1.45
+     - 1.46
    * - back within 1 % after sags to 1.2 V and 1.4 V (us)
      - at most 500
-     - 52, 15
-     - 54, 26
+     - 50, 15
+     - 54, 27
      - 24, 13
-     - 87, 8
+     - 87, 11
    * - back within 1 % after the paused ramp (us)
      - at most 500
      - 22
@@ -436,25 +436,25 @@ diodes carry the least current and drain slowest.
    * - Vref error 2 ms after sags to 1.2 V and 1.4 V, and after the paused ramp (%)
      - at most 0.1
      - not judged
-     - 0.020, 0.011, 0.021
+     - 0.020, 0.005, 0.021
      - not judged
-     - 0.004, 0.001, 0.001
+     - 0.004, 0.000, 0.001
    * - abs(vdiv - ve1/2) 2 ms after the same (mV)
      - at most 1
      - not judged
-     - 0.12, 0.07, 0.13
+     - 0.12, 0.03, 0.13
      - not judged
      - 0.02, 0.00, 0.01
    * - limit detector 400 to 800 us after a 10 us ramp to 1.62 V (uV)
      - at most 0.1 V
-     - 3.5
-     - 5.0
      - 0.02
-     - 0.05
+     - 0.02
+     - 0.02
+     - 0.02
    * - peak Vref during a start from a 10 us ramp, 0 C and 70 C (%)
      - at most +10
      - 6.4, 6.1
-     - 5.2, 5.1
+     - 5.2, 5.2
      - 7.5, 7.1
      - 6.3, 6.5
 
@@ -500,10 +500,9 @@ cells are their extracted netlists.
      - gm_ota_err and gm_ota_vbe, each held by a servo at the output its loop needs
      - Vos_err and Vos_vbe against vg and vg2
 
-At every corner and both temperature ends the model bench also runs the whole reference and
-prints the difference after 1.6 ms of its start. The largest is 0.26 mV (sf_cold, 70 C), where
-the divider's last fraction of a millivolt is still draining. dV agrees within 2 uV and VEB1
-within 1.5 uV everywhere.
+At every corner and both temperature ends the model bench also runs the whole reference from
+its operating point and prints the difference at the settled end (E and M, same run). The
+largest is 5.4 uV (slow, 0 C), and dV agrees within 2 uV everywhere.
 
 .. list-table::
    :header-rows: 1
@@ -514,45 +513,45 @@ within 1.5 uV everywhere.
      - model dV (mV)
      - transistors' dV (mV)
    * - tt, 0 C
-     - 600.06
-     - 600.04
+     - 599.79
+     - 599.78
      - 104.826
-     - 104.825
+     - 104.824
    * - tt, 70 C
-     - 598.51
-     - 598.52
+     - 598.80
+     - 598.80
      - 131.562
      - 131.560
    * - slow, 0 C
-     - 600.43
-     - 600.32
+     - 600.16
+     - 600.15
      - 104.909
-     - 104.908
+     - 104.907
    * - slow, 70 C
-     - 598.77
-     - 598.78
+     - 599.06
+     - 599.06
      - 131.613
-     - 131.612
+     - 131.611
    * - fast, 0 C
-     - 599.60
-     - 599.60
+     - 599.33
+     - 599.33
      - 104.721
-     - 104.720
+     - 104.719
    * - fast, 70 C
-     - 598.07
-     - 598.08
+     - 598.36
+     - 598.36
      - 131.458
-     - 131.457
+     - 131.456
    * - sf_cold, 0 C
-     - 599.07
-     - 599.16
+     - 598.80
+     - 598.80
      - 104.756
-     - 104.755
+     - 104.754
    * - sf_cold, 70 C
-     - 597.82
-     - 598.08
+     - 598.11
+     - 598.11
      - 131.542
-     - 131.540
+     - 131.541
 
 ngspice drops the temperature coefficient of res_xhigh_po, so the transistors are judged as
 simulated. The model reads tc1 = -1.47e-3 - 5e-7 Rsheet and tc2 = 2.7e-6 (tnom 25 C) from the
@@ -569,31 +568,30 @@ curve turns into an arch (see the plot of Vref over temperature).
      - with the resistor coefficient, model (mV)
      - box (ppm/C)
    * - tt
-     - 598.51 to 600.16
-     - 39.2
-     - 599.45 to 600.25
-     - 19.1
+     - 598.80 to 600.03
+     - 29.1
+     - 599.18 to 600.38
+     - 28.5
    * - slow
-     - 598.77 to 600.50
-     - 41.1
-     - 599.81 to 600.56
-     - 17.7
+     - 599.06 to 600.36
+     - 30.8
+     - 599.55 to 600.68
+     - 26.9
    * - fast
-     - 598.07 to 599.70
-     - 38.9
-     - 599.00 to 599.79
-     - 18.9
+     - 598.36 to 599.58
+     - 29.0
+     - 598.73 to 599.91
+     - 28.1
    * - sf_cold
-     - 597.82 to 599.23
-     - 33.7
-     - 598.49 to 599.44
-     - 22.6
+     - 598.11 to 599.13
+     - 24.4
+     - 598.23 to 599.61
+     - 32.8
 
-The model samples every 5 C, the tc bench every 10 C, so the model's boxes come out about
-1 ppm/C wider than the transistors'. The CTAT weight was set on the simulated figure and has
-not been centred between the two. Both lie within 50 ppm/C at tt. A PTAT share about 0.9 %
-larger would tilt both curves alike and bring both boxes near 27 ppm/C (arithmetic on the
-model's curves above, not simulated).
+These come from the model_tc bench of the same run (M), which samples every 10 C as the tc
+bench does. As simulated, the model's boxes agree with the tc bench's within 0.1 ppm/C (29.1
+against 29.09 ppm/C at tt). The CTAT weight is centred between the simulated and the predicted
+silicon box at tt, and both are at most 30 ppm/C there.
 
 Over the whole supply range (1.62 to 1.98 V in five steps) and 0 to 70 C in 5 C steps at tt, the
 model's Vref stays within 598.49 to 600.17 mV, and its supply slope at DC is 0.05 to
@@ -783,7 +781,7 @@ Open items
 Two rows of the project's own are missed and stand in ``signoff/pending``. Vref peaks 4.68 %
 above its operating point after a 400 us sag to 1.2 V at fast and 3.06 to 4.27 % after a sag to
 1.4 V at tt, slow and fast, and 6.50 % at tt and 4.87 % at fast after the ramp paused at
-1.3 V steps on to vdd (at most 3 %), in the CI run on commit 59b7069. Neither loop reaches its
+1.3 V steps on to vdd (at most 3 %), in the CI run on commit 582b64f. Neither loop reaches its
 limit in these cases, and the peak is the supply step itself. Three capacitors from the mirror
 gates to vdd were tried (design notes), and none met the row.
 

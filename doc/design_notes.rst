@@ -280,6 +280,261 @@ the stall up the ramp. The 10 ms ramp bench now runs its transient with a vntol 
 moved Vref at the end of the run by under a microvolt at tt and slow, and the fast run ends in
 about two minutes.
 
+Sign-off time
+-------------
+
+A clean-clone CI run of 3bfc3a8 on 8 cores took 50 minutes and 322 minutes of user CPU time,
+which a machine with 2 cores could not finish within CI's 120 minutes. Three things took most
+of it.
+
+Most benches started the circuit from zero and spent 700 us to 1.2 ms of transient on the
+start, only to read the settled state. The tc, model and drawn-cell benches now run a transient
+from the operating point (a flat supply and no uic) and take their figures from its settled
+end, with the same stillness check as before. Each first runs a .op and starts from it only
+when that is a running core with the divider's equaliser let go. Otherwise, which is a false
+root of the kit's resistor model, the bench switches its supply to the 10 us ramp and starts
+from zero as before. The check must come before the transient, because a transient from a false
+root can stall. The psrr, stability and noise benches check their .op the same way instead of
+comparing it with the end of an 800 us transient. The dips, sags, power-down and pd events 1
+and 3 start at the operating point and meet their event 100 us later, and give no figure where
+the .op fails the check. The start-up bench, the paused ramp and pd event 2 still start from
+zero, because the start is what they measure.
+
+The op bench, which runs the mismatch samples, still starts from zero and reads the end of a
+1 ms transient. From the operating point it would have cost a sixth of the time, but on 300
+samples at tt (make mismatch with such an op bench) the .op failed in seven with the default
+solver. In four it landed on a false
+root, and in three (100, 264 and 267) gmin stepping overflowed in the resistor model on its
+way to a sound solution, and ngspice's error message voids the run. With KLU it failed in four
+(false roots in 8 and 114, overflows in 252 and 284). In sample 8 a string of the error
+amplifier's bias sat at -13.7 kV with Vref at 551 mV, and in sample 114 vg sat at 1.92 V with
+Vref at zero, where a transient from the .op had not finished after 5 minutes. True gmin
+stepping failed in all ten of those samples. A start from zero gave a figure in every one of
+the earlier 300-sample runs.
+
+Sparse 1.3 spent 162 s of a 226 s power-down run at slow on refactoring its matrix after pd
+rose. The start-up and event decks now ask for KLU, which ran the same deck in 36 s with the
+standby current and the 2 ms error unchanged in their fourth digit. The other benches keep the
+default solver, since KLU breaks .noise and they run short transients.
+
+The start-up bench took 0.25 us output steps, which capped every step at 0.25 us, and now takes
+2 us. At slow and 0 C the settling time stayed at 431.6 us and the peak moved from 5.215 to
+5.217 %. The event benches allow steps of up to 10 us where nothing moves. After a dip to 0 V at
+slow that moved the recovery from 211.2 to 211.6 us and the 2 ms error from 0.01659 to
+0.0167 %.
+
+The CI run on 582b64f took 1051 s and 110 minutes of user CPU time on the same machine, of
+which the op bench took 30 minutes. A run of 97383cf, whose op bench started from the operating
+point, took 602 s and 67 minutes. Every row and corner, the temperature ends, the 30 mismatch
+samples and the four circuit faults run as before.
+
+Two figures moved by more than a tenth of their margin.
+
+- The tc bench read each temperature 1.2 ms after a start from zero, while the divider was
+  still draining after its equaliser let go. At tt and 0 C Vref was 599.717 mV at 1.2 ms,
+  599.774 mV at 2 ms and 599.783 mV at 5 and 10 ms, which is the operating point (one transient
+  from zero, outside CI). The residual falls from 66 uV at 0 C to 0.4 uV at 70 C, so it flattened
+  the box. From the operating point the box is 29.09 ppm/C at tt (28.58 before), 30.7 at slow
+  (28.1), 24.3 at sf_cold (21.8) and 28.9 at fast (28.9). The new figures are the settled ones:
+  the model, which solves the circuit's DC state from block simulations, gives 29.1, 30.8, 24.4
+  and 29.0 ppm/C as simulated in the same run. tc_typ_30 keeps 0.9 ppm/C of its margin.
+- At sf_cold the 1.4 V sag reaches the VBE loop's limit, and the hold and the limit detector
+  cycle through the sag (Vref is 270 mV low 100 us before the supply returns). The peak after
+  the supply returns depends on the phase of that cycle at the step. Started 100 us after the
+  operating point instead of 700 us after a start, the peak is 1.43 % instead of 1.19 %. The
+  old bench, rerun on 97383cf, still gives 1.192 %, and 0.5 us output steps give 1.416 %, so
+  the start, not the step size, moved it. sag_peak stays in the open items for its fast case.
+
+model_vref moved from 0.17 to 0.005 mV, within a tenth of its margin. The old comparison read
+the whole reference 1.6 ms after a start, with the same divider residual.
+
+Each row's figure (its worst over the corners), before on 59b7069 (typed from the datasheet of
+that run) and after on 582b64f, with the largest move at any one corner. Both are on the
+schematic with gm_core, gm_ota_err and gm_outmirror extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - 59b7069
+     - 582b64f
+     - largest move, where
+     - a tenth of the margin
+   * - vref_typ (mV)
+     - 599.98
+     - 599.975
+     - 0.005
+     - 0.60
+   * - vref_corners (mV)
+     - 598.36
+     - 598.36
+     - 0.005
+     - 1.64
+   * - sigma_mean (%)
+     - 0.374
+     - 0.374
+     - 0.0002
+     - 0.023
+   * - tc_typ, tc_typ_30 (ppm/C)
+     - 28.58
+     - 29.09
+     - 0.51
+     - 2.14, 0.14
+   * - tc_corners (ppm/C)
+     - 28.9
+     - 30.73
+     - 2.63, slow
+     - 7.1
+   * - psrr_100hz, psrr_margin (dB)
+     - 57.4
+     - 57.40
+     - 0.03, fast
+     - 1.74, 1.14
+   * - psrr_100khz, stretch (dB)
+     - 26.1
+     - 26.13
+     - 0.05, slow
+     - 0.61
+   * - idd_typ (uA)
+     - 1.282
+     - 1.282
+     - 0.0003
+     - 0.022
+   * - startup_settle (us)
+     - 432
+     - 431.6
+     - 0.6, sf_cold 70 C
+     - 6.8
+   * - pm_core, pm_vbe (deg)
+     - 60.7, 68.8
+     - 60.70, 68.82
+     - 0.05
+     - 1.07, 1.88
+   * - gain_core, gain_vbe (dB)
+     - 36.5, 62.5
+     - 36.47, 62.50
+     - 0.05
+     - 0.36, 0.58
+   * - noise_1k (uV/rtHz)
+     - 1.16
+     - 1.157
+     - 0.003
+     - 0.18
+   * - model_vref (mV)
+     - 0.17
+     - 0.0054
+     - 0.165, slow 0 C
+     - 0.28
+   * - margin_vg_pair, margin_err_tail (mV)
+     - 210, 170
+     - 210.1, 170.1
+     - 0.4, slow
+     - 6.0, 7.0
+   * - margin_m1, margin_m4 (mV)
+     - 690, 1018
+     - 689.5, 1020.6
+     - 2.6, slow
+     - 49, 82
+   * - margin_vbe_tail, margin_vbe_pair (mV)
+     - 287, 485
+     - 287.0, 486.3
+     - 2.2, sf_cold
+     - 18.7, 38.5
+   * - margin_vbe_driver (mV)
+     - 223
+     - 227.7
+     - 4.8, sf_cold
+     - 12.3
+   * - startup_vdiv (mV)
+     - 0.41
+     - 0.413
+     - 0.003
+     - 0.059
+   * - start_peak (%)
+     - 7.5
+     - 7.49
+     - 0.05, slow 70 C
+     - 0.25
+   * - limit_quiet, equaliser_let_go (uV)
+     - 5.0, 0.5
+     - 0.02, 0.50
+     - 5.0, slow
+     - 10,000
+   * - dip_recovery (us)
+     - 211
+     - 211.4
+     - 0.6, fast 1.0 V
+     - 28.9
+   * - dip_late (%), dip_vdiv (mV)
+     - 0.020, 0.12
+     - 0.0202, 0.123
+     - 0.0005, 0.005
+     - 0.008, 0.088
+   * - sag_peak (%), open
+     - 4.68
+     - 4.684
+     - 0.24, sf_cold 1.4 V
+     - 0.17
+   * - windup_peak (%)
+     - 1.88
+     - 1.904
+     - 0.024, sf_cold
+     - 0.11
+   * - pause_peak (%), open
+     - 6.50
+     - 6.498
+     - 0.017, slow
+     - 0.35
+   * - sag_recovery, pause_recovery (us)
+     - 87, 141
+     - 86.8, 140.9
+     - 2.7, sf_cold 1.4 V
+     - 41, 36
+   * - sag_late, pause_late (%)
+     - 0.020, 0.021
+     - 0.0196, 0.0213
+     - 0.0064, slow 1.4 V
+     - 0.008
+   * - sag_vdiv, pause_vdiv (mV)
+     - 0.12, 0.13
+     - 0.119, 0.130
+     - 0.042, slow 1.4 V
+     - 0.088, 0.087
+   * - limit_fires (V)
+     - 1.22
+     - 1.219
+     - 0.01, tt
+     - 0.022
+   * - wake_peak, pd_events_peak (%)
+     - 4.2, 7.1
+     - 4.14, 7.14
+     - 0.06, fast 70 C
+     - 0.58, 0.29
+   * - wake_recovery, pd_events_recovery (us)
+     - 408, 435
+     - 408, 435.4
+     - 0.5, sf_cold event 1
+     - 9.2, 6.5
+   * - wake_late (%)
+     - 0.020
+     - 0.0201
+     - 0.0003
+     - 0.008
+   * - idd_pd_typ, idd_pd (nA)
+     - 0.72, 1.03
+     - 0.724, 1.025
+     - 0.008, sf_cold 70 C
+     - 0.028, 0.90
+   * - tc_silicon_typ, tc_silicon_corners (ppm/C)
+     - 28.5, 32.8
+     - 28.48, 32.84
+     - 0.04, sf_cold
+     - 0.15, 6.7
+
+wake_vdiv is not in the datasheet of 59b7069 at every corner. It was at most 0.13 mV there and is
+0.119 mV now. The drawn cells' own rows (Vref with one cell extracted and the others as
+schematics) read 598.34 to 600.15 mV on 582b64f. Their figures on 59b7069 were not recorded.
+
 Layout
 ------
 

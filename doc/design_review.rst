@@ -170,7 +170,9 @@ the CI run on commit 59b7069, both with the three drawn cells extracted.
        transient of the same sample settles normally, so the 300-sample run gives no sigma/mean.
      - serious
      - The op bench's figures come from the settled end of the supply-ramp transient. The psrr,
-       stability and noise benches print only when their .op agrees with that end within 0.1 %.
+       stability and noise benches print only when their .op is a running core with the
+       equaliser let go, and the benches that start from the .op take the ramp instead where it
+       is not.
      - make mismatch on 52fe798, with a figure from every one of 300 samples, recorded in Records
        of the long runs (mismatch).
    * - DR18
@@ -245,8 +247,9 @@ the CI run on commit 59b7069, both with the three drawn cells extracted.
      - The new rows bring CI to about 30 to 34 minutes.
      - serious
      - Event benches use 2 us output steps; the 2 ms rows run at slow and sf_cold only; slow
-       ramps stay in make ramp.
-     - the wall time of the CI run, recorded in the README.
+       ramps stay in make ramp. The tc, model, small-signal and event benches start from the
+       operating point, and the start-up and event decks use KLU (design notes, Sign-off time).
+     - the wall and CPU time of the CI run and of each bench, recorded in the README.
    * - DR27
      - make op fails in a fresh clone, because the op bench needs the drawn cells' GDS.
      - serious
@@ -257,6 +260,7 @@ the CI run on commit 59b7069, both with the three drawn cells extracted.
      - serious
      - The cause is newton chattering on the inner nodes of the VBE amplifier's load stack while
        it is off (design notes). The ramp bench runs its transient with a vntol of 0.1 mV, and so
-       does the tc bench, which stalled once the same way at sf_cold and 60 C.
+       does the tc bench where it starts from zero, since it stalled once the same way at sf_cold
+       and 60 C.
      - make ramp at tt, slow and fast, recorded with CPU times in Records of the long runs.
 

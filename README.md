@@ -33,7 +33,7 @@ onto R2. Both currents sum into R3:
 
 ## Results
 
-The figures below come from the CI run (.ci/run in a clean clone) on commit 59b7069, whose
+The figures below come from the CI run (.ci/run in a clean clone) on commit 582b64f, whose
 `signoff run signoff/gainmatch.toml` ended SIGNOFF OPEN with only its two rows that stand in
 `signoff/pending` missed. gm_core, gm_ota_err and gm_outmirror were extracted from their layouts
 (capacitance only) and the other cells simulated as schematics. Corners are tt (1.8 V, 27 C),
@@ -46,15 +46,15 @@ samples at tt. The datasheet gives every figure at every corner.
 | Vref at tt | 594 to 606 mV | 599.98 mV | tt | op |
 | Vref at every corner | 582 to 618 mV | 598.36 to 599.98 mV | fast | op |
 | sigma/mean of Vref, 30 samples | at most 0.6 % | 0.374 % | tt | op |
-| box temperature coefficient at tt | at most 50 ppm/C | 28.6 ppm/C | tt | tc |
-| box temperature coefficient at every corner | at most 100 ppm/C | 28.9 ppm/C | fast | tc |
+| box temperature coefficient at tt | at most 50 ppm/C | 29.1 ppm/C | tt | tc |
+| box temperature coefficient at every corner | at most 100 ppm/C | 30.7 ppm/C | slow | tc |
 | rejection at 100 Hz | at least 40 dB | 57.4 dB | sf_cold | psrr |
 | supply current at tt | at most 1.5 uA | 1.282 uA | tt | op |
 | start-up to 1 %, 0 and 70 C | at most 500 us | 432 us | slow, 0 C | startup |
 | error loop phase margin, 0 and 70 C | at least 50 deg | 60.7 deg | fast, 0 C | stb_core |
 | VBE loop phase margin, 0 and 70 C | at least 50 deg | 68.8 deg | fast, 70 C | stb_vbe |
 | output noise at 1 kHz, tt | at most 3 uV/rtHz | 1.16 uV/rtHz | tt | noise |
-| model against transistors, 0 and 70 C | at most 3 mV | 0.17 mV | slow, 0 C | model |
+| model against transistors, 0 and 70 C | at most 3 mV | 0.005 mV | slow, 0 C | model |
 | stretch: sigma/mean | at most 0.4 % | 0.374 % | tt | op |
 | stretch: rejection at 100 kHz | at least 20 dB | 26.1 dB | fast | psrr |
 
@@ -62,7 +62,7 @@ Rows of the project's own on supply events and power-down, same run:
 
 | figure | limit | result | worst at | bench |
 |---|---|---|---|---|
-| peak Vref after a 400 us sag to 1.2 V that reaches the VBE loop's limit | at most +3 % | +1.88 % | sf_cold | supply_sag |
+| peak Vref after a 400 us sag to 1.2 V that reaches the VBE loop's limit | at most +3 % | +1.90 % | sf_cold | supply_sag |
 | peak Vref after any 400 us sag to 1.2 or 1.4 V | at most +3 % | +4.68 % (missed) | fast, 1.2 V | supply_sag |
 | peak Vref after a ramp paused 700 us at 1.3 V | at most +3 % | +6.50 % (missed) | tt | supply_pause |
 | Vref back within 1 % after a sag or a paused ramp | at most 500 us | 141 us | sf_cold, paused ramp | supply_sag, supply_pause |
@@ -72,12 +72,17 @@ Rows of the project's own on supply events and power-down, same run:
 | Vref and vdiv error 2 ms after a sag, a paused ramp or a wake-up (slow, sf_cold) | at most 0.1 % and 1 mV | 0.021 % and 0.13 mV | slow | all three |
 | supply current with pd high, tt | at most 1 nA | 0.72 nA | tt | powerdown |
 | supply current with pd high, 0 and 70 C | at most 10 nA | 1.03 nA | fast, 70 C | powerdown |
-| box temperature coefficient at tt, as simulated | at most 30 ppm/C | 28.6 ppm/C | tt | tc |
+| box temperature coefficient at tt, as simulated | at most 30 ppm/C | 29.1 ppm/C | tt | tc |
 | the model's box at tt with the resistors' coefficient | at most 30 ppm/C | 28.5 ppm/C | tt | model_tc |
 
 The two missed rows are cases where neither loop reaches its limit: the 10 us supply step
 itself reaches vref through the lag of vg2 and the drain junctions of M3 and M5, against the
 block's 2 pF (design notes). Both stand in `signoff/pending` with three recorded attempts.
+
+The benches that need only the settled state now start from the operating point rather
+than from zero, which moved the box temperature coefficient from 28.6 to 29.1 ppm/C at tt
+and from 28.1 to 30.7 ppm/C at slow, because the earlier bench read Vref 1.2 ms after a
+start, before the divider had drained (design notes, Sign-off time).
 
 The model takes its parameters from block simulations at each corner and predicts what CI
 cannot afford to simulate: sigma/mean 0.366 % term by term on commit 50d3988 (two 300-sample
@@ -130,9 +135,35 @@ On a machine of the project's kind, with ngspice, Magic, Netgen and `signoff` in
 contain. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 The block has no logic, so there is no logic flow to run and no Liberty view.
 SIGNOFF OPEN means that all that failed stands in `signoff/pending`. CI (.ci/run) installs
-the packages, runs `make test` and fails on SIGNOFF FAIL in any configuration. The CI run
-named above took 26 min 55 s on 8 cores: 19 min 22 s for the rows of signoff/gainmatch.toml,
-5 min 4 s for its four circuit faults, and under a minute for each drawn cell's configuration.
+the packages, runs `make test` and fails on SIGNOFF FAIL in any configuration, and prints the
+wall time and the CPU time of the whole job. The CI run named above took 1051 s of wall time
+and 6595 s (110 minutes) of user CPU time on 8 cores: 13 min 3 s for the rows of
+signoff/gainmatch.toml, 115 s for its four circuit faults, and at most 2 minutes for each drawn
+cell's configuration. The CPU time of each bench in that run, summed over its runs (`python3
+doc/bench_times.py` on the run's folder; each ngspice run is one thread):
+
+| bench | runs | CPU minutes | slowest run (minutes) |
+|---|---|---|---|
+| op | 34 | 30.4 | 1.07 |
+| pd_events | 12 | 10.5 | 1.18 |
+| startup | 12 | 9.6 | 0.92 |
+| tc | 4 | 8.7 | 3.17 |
+| supply_dip | 12 | 8.3 | 0.99 |
+| powerdown | 9 | 7.9 | 1.14 |
+| supply_sag | 8 | 6.3 | 1.55 |
+| model_tc | 4 | 4.9 | 1.27 |
+| supply_pause | 4 | 4.0 | 1.45 |
+| model | 8 | 2.8 | 0.50 |
+| stb_vbe | 8 | 2.6 | 1.05 |
+| stb_core | 8 | 2.2 | 0.58 |
+| psrr | 4 | 0.8 | 0.29 |
+| noise | 1 | 0.2 | 0.22 |
+| all | 128 | 99.1 | |
+
+A bench's time varies with the load of the machine. Without op, the same benches took 22 %
+more CPU time here than in a run of 97383cf, whose op bench started from the operating point
+and left fewer long runs beside them, and tc took nearly twice as much. Each bench's time-out in signoff/gainmatch.toml is
+at least five times its slowest run there.
 
 `make bench BENCH=tc CORNER=slow` runs one bench at one corner while designing, and `make
 layout` writes build/layout/CELL.gds for each drawn cell. Runs too long for CI are make targets
