@@ -1,4 +1,4 @@
-gainmatch vref_cell: the whole reference with one drawn cell, settled after a supply ramp
+gainmatch vref_cell: the whole reference with one drawn cell, at its settled operating point
 .include $ROOT/circuits/gm_core.spice
 .include $ROOT/circuits/gm_ota_err.spice
 .include $ROOT/circuits/gm_outmirror.spice

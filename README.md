@@ -163,7 +163,8 @@ doc/bench_times.py` on the run's folder; each ngspice run is one thread):
 A bench's time varies with the load of the machine. Without op, the same benches took 22 %
 more CPU time here than in a run of 97383cf, whose op bench started from the operating point
 and left fewer long runs beside them, and tc took nearly twice as much. Each bench's time-out in signoff/gainmatch.toml is
-at least five times its slowest run there.
+at least five times its slowest run there, and the drawn cells' Vref bench has 10 minutes
+against its slowest run of 111 s (gm_ota_err at slow, whose .op needs true gmin stepping).
 
 `make bench BENCH=tc CORNER=slow` runs one bench at one corner while designing, and `make
 layout` writes build/layout/CELL.gds for each drawn cell. Runs too long for CI are make targets
