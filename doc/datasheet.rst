@@ -675,7 +675,7 @@ Curves
 
 The curves were drawn by ``make plots`` from the CI run on commit 59b7069 and the records named
 beside them, and were not redrawn from the run above. Their transistor points of Vref over
-temperature were then read 1.2 ms after a start, up to 66 uV under the settled value at 0 C
+temperature were then read 1.2 ms after a start, 66 uV under the settled value at tt and 0 C
 (design notes, Sign-off time).
 
 Vref over temperature at each corner: the transistors (E) and the model, as simulated and with
