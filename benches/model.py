@@ -106,15 +106,11 @@ echo "r3_ohm = $&r3"
 """
 
 # The timer is a latch, whose .op found a false root of the leak string at fast and 5 C
-# (timing at -1.1 V) with the equaliser on. A copy of the cell with enable as a port is
-# held let go, as after start-up.
+# (timing at -1.1 V) with the equaliser on, so enable is held low, as after start-up.
 DIVIDER = HEAD + """
-{divider}
-
-* equaliser let go, as after start-up
-xdv vdd 0 dv_ve1 dv_vdiv dv_ready dv_reset 0 dv_enable gm_divider_let_go
+xdv vdd 0 dv_ve1 dv_vdiv dv_count dv_reset 0 dv_enable gm_divider
 vdv_ve1 dv_ve1 0 {ve1}
-vdv_ready dv_ready 0 0
+vdv_count dv_count 0 0
 vdv_reset dv_reset 0 0
 vdv_enable dv_enable 0 0
 
@@ -124,7 +120,6 @@ let idiv = -i(vdv_ve1)
 echo "ve1_v = $&v(dv_ve1)"
 echo "vdiv_v = $&v(dv_vdiv)"
 echo "idiv_a = $&idiv"
-echo "enable_v = $&v(dv_enable)"
 .endc
 .end
 """
@@ -144,11 +139,11 @@ eea ea_inp ea_inn ea_set ea_out 10
 
 * vbe amplifier at the core's vg
 vva_set va_set shift {vg2}
-xva vdd 0 va_inp va_inn va_out va_vg va_ready 0 0 va_limit gm_ota_vbe
+xva vdd 0 va_inp va_inn va_out va_vg va_count 0 0 va_limit va_nbias va_pbias gm_ota_vbe
 vva_inn va_inn 0 {vdiv}
 eva va_inp va_inn va_set va_out 10
 vva_vg va_vg 0 {vg}
-vva_ready va_ready 0 0
+vva_count va_count 0 0
 .nodeset v(ea_out)={vg} v(va_out)={vg2}
 
 .control
@@ -169,8 +164,8 @@ CIRCUIT = """gainmatch model: the whole reference at the same point
 * switches it to a 10 us ramp
 vsupply supply 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 rsupply supply vdd 100
-xdut vdd 0 0 vref gm_top
-xinput vref 0 supervisor_input
+xdut vdd 0 0 vref ready gm_top
+xinput vref ready vdd 0 supervisor_input
 
 .control
 * The settled end of a transient from the operating point, where that is a running
@@ -181,7 +176,7 @@ xinput vref 0 supervisor_input
 op
 let vref_start = v(vref)
 let dv_start = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
-let enable_start = v(xdut.xloop.xdiv.enable)
+let enable_start = v(xdut.xloop.enable)
 if abs(vref_start - 0.6) lt 0.018 and dv_start gt 0.05 and enable_start lt 0.1
   tran 1u 200u
 else
@@ -264,15 +259,7 @@ def mirror_blocks(runner, voltages):
 
 
 def divider_block(runner, ve1):
-    body = subcircuit(Path(runner.common["netlist"]).read_text(), "gm_divider")
-    header, rest = body.split("\n", 1)
-    if header.split()[1:] != ["gm_divider", "vdd", "vss", "ve1", "vdiv", "ready", "reset", "pd"]:
-        raise SimulationError(f"gm_divider has other ports than the model expects: {header}")
-    divider = f"{header.replace('gm_divider', 'gm_divider_let_go', 1)} enable\n{rest}"
-    log = runner.run("divider", DIVIDER, ve1=ve1, divider=divider)
-    enable = read_log_value(log, "enable_v")
-    if enable > 0.1:
-        raise SimulationError(f"the divider block's equaliser is still on (enable {enable:.3g} V)")
+    runner.run("divider", DIVIDER, ve1=ve1)
 
 
 def characterise(runner, temperature):
@@ -384,20 +371,21 @@ def sensitivity_deck(root, values):
                 nodesets.append(f"v({tag}_out)={values['vg']}")
             elif group == "vos_vbe":
                 instances += [
-                    f"x{tag} vdd 0 {tag}_inp {tag}_inn {tag}_out {tag}_vg {tag}_ready {copy}",
+                    f"x{tag} vdd 0 {tag}_inp {tag}_inn {tag}_out {tag}_vg {tag}_count 0 0 {tag}_limit {tag}_nbias {tag}_pbias {copy}",
                     f"v{tag}_inn {tag}_inn 0 {values['vdiv']}",
                     f"e{tag} {tag}_inp {tag}_inn {tag}_set {tag}_out 10",
                     f"v{tag}_set {tag}_set 0 {values['vg2']}",
                     f"v{tag}_vg {tag}_vg 0 {values['vg']}",
-                    f"v{tag}_ready {tag}_ready 0 0",
+                    f"v{tag}_count {tag}_count 0 0",
                 ]
                 probes.append((tag, f"v({tag}_inp) - v({tag}_inn)"))
                 nodesets.append(f"v({tag}_out)={values['vg2']}")
             else:
                 instances += [
-                    f"x{tag} vdd 0 {tag}_ve1 {tag}_vdiv {tag}_ready {tag}_reset 0 {copy}",
+                    f"x{tag} vdd 0 {tag}_ve1 {tag}_vdiv {tag}_count {tag}_reset 0 {tag}_enable {copy}",
                     f"v{tag}_ve1 {tag}_ve1 0 {values['ve1']}",
-                    f"v{tag}_ready {tag}_ready 0 0",
+                    f"v{tag}_count {tag}_count 0 0",
+                    f"v{tag}_enable {tag}_enable 0 0",
                     f"v{tag}_reset {tag}_reset 0 0",
                 ]
                 probes.append((tag, f"v({tag}_vdiv)"))
@@ -482,16 +470,16 @@ eva va_servo va_inn va_set va_out 10
 vva_noise va_inp va_servo dc 0 ac 1
 vva_set va_set 0 {vg2}
 vva_vg va_vg 0 {vg}
-vva_ready va_ready 0 0
-xva vdd 0 va_inp va_inn va_out va_vg va_ready 0 0 va_limit gm_ota_vbe
+vva_count va_count 0 0
+xva vdd 0 va_inp va_inn va_out va_vg va_count 0 0 va_limit va_nbias va_pbias gm_ota_vbe
 
 * divider with ve1 held, and its load, the vbe amplifier's inn
-xdv vdd 0 dv_ve1 dv_vdiv dv_ready dv_reset 0 gm_divider
+xdv vdd 0 dv_ve1 dv_vdiv dv_count dv_reset 0 dv_enable gm_divider
 vdv_ve1 dv_ve1 0 {ve1} ac 1
-vdv_ready dv_ready 0 0
+vdv_count dv_count 0 0
 vdv_reset dv_reset 0 0
-xdvload vdd 0 dv_vdiv dv_vdiv dvload_out va_vg dvload_ready 0 0 dvload_limit gm_ota_vbe
-vdvload_ready dvload_ready 0 0
+xdvload vdd 0 dv_vdiv dv_vdiv dvload_out va_vg dvload_count 0 0 dvload_limit dvload_nbias dvload_pbias gm_ota_vbe
+vdvload_count dvload_count 0 0
 
 * one unit of each mirror at its operating gate; a 1 ohm transresistance reads its current
 vcm_gate cm_gate 0 {vg} ac 1

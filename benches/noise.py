@@ -52,15 +52,15 @@ DECK = """gainmatch noise: output spot noise with resistor noise restored
 
 vsupply supply 0 dc {{vdd}} ac 1
 rsupply supply vdd 100
-xdut vdd 0 0 vref gm_top
-xinput vref 0 supervisor_input
+xdut vdd 0 0 vref ready gm_top
+xinput vref ready vdd 0 supervisor_input
 
 .control
 * newton can land on a false root of the kit's resistor model, so the operating point
 * must be a running core with the divider's equaliser let go
 op
 let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
-if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and v(xdut.xloop.xdiv.enable) lt 0.1
+if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and v(xdut.xloop.enable) lt 0.1
   noise v(vref) vsupply dec 10 100 10k
   setplot noise1
   let restored = onoise_spectrum[10]

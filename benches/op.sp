@@ -5,8 +5,8 @@ gainmatch op: the settled end of a supply-ramp transient
 
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 100
-xdut vdd 0 0 vref gm_top
-xinput vref 0 supervisor_input
+xdut vdd 0 0 vref ready gm_top
+xinput vref ready vdd 0 supervisor_input
 
 * The figures come from the end of the transient, never from a .op: in a few
 * mismatch samples newton lands on a false root of the kit's resistor model while

@@ -28,18 +28,18 @@ vpdn pdnsource 0 dc 1.8 pwl(0 {pd_first} {pd_rise} {pd_first} {pd_rise + 10n} 0 
 rpdn pdnsource pdn 1k
 xpdp pd pdn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdn pd pdn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdut vdd 0 pd vref gm_top
-xinput vref 0 supervisor_input
+xdut vdd 0 pd vref ready gm_top
+xinput vref ready vdd 0 supervisor_input
 
 .control
 * newton can land on a false root of the kit's resistor model, and a transient from
 * there can stall, so the run goes on only from a running core with the equaliser let go
 op
 let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
-let running = abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and v(xdut.xloop.xdiv.enable) lt 0.1
+let running = abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and v(xdut.xloop.enable) lt 0.1
 let vref_op = v(vref)
 
-save v(vref) v(xdut.xloop.vdiv) v(xdut.xloop.ve1) v(xdut.xloop.vr1) v(xdut.xloop.e2)
+save v(vref) v(xdut.xloop.vdiv) v(xdut.xloop.ve1) v(xdut.xloop.vr1) v(xdut.xloop.e2) v(supply) v(vdd) v(ready) v(pd)
 if running
   * 2 us output steps, since the step control still follows every edge: on a 5 us pd
   * pulse at tt, 0.5 us gave the same peak and recovery within 0.01 % and 0.1 us. Steps
@@ -60,6 +60,7 @@ if running
     echo "vref_op_mv = $&vref_op_mv"
     echo "event_end_us = 520"
     echo "vdiv_2ms_mv = $&vdiv_2ms_mv"
+    wrdata ready.dat v(vref) v(supply) v(vdd) v(ready) v(pd)
     linearize v(vref)
     wrdata recovery.dat v(vref)
   else

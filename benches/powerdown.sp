@@ -12,18 +12,18 @@ rsupply supply vdd 100
 * pd from its own rail through 1 kohm, 10 ns edges: high from 100 us to 1100 us
 vpd pdsource 0 dc 0 pwl(0 0 100u 0 100.01u {vdd} 1100u {vdd} 1100.01u 0)
 rpd pdsource pd 1k
-xdut vdd 0 pd vref gm_top
-xinput vref 0 supervisor_input
+xdut vdd 0 pd vref ready gm_top
+xinput vref ready vdd 0 supervisor_input
 
 .control
-save v(vref) v(xdut.xloop.vdiv) v(xdut.xloop.ve1) v(xdut.xloop.vr1) v(xdut.xloop.e2) i(vsupply)
-+ v(xdut.xloop.xdiv.enable)
+save v(vref) v(xdut.xloop.vdiv) v(xdut.xloop.ve1) v(xdut.xloop.vr1) v(xdut.xloop.e2) i(vsupply) v(supply) v(vdd) v(ready) v(pd)
++ v(xdut.xloop.enable)
 * newton can land on a false root of the kit's resistor model, and a transient from
 * there can stall, so the run goes on only from a running core with the equaliser let go
 op
 let vref_op = v(vref)
 let dv_op = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
-let running = abs(vref_op - 0.6) lt 0.018 and dv_op gt 0.05 and v(xdut.xloop.xdiv.enable) lt 0.1
+let running = abs(vref_op - 0.6) lt 0.018 and dv_op gt 0.05 and v(xdut.xloop.enable) lt 0.1
 if running
   * 2 us output steps, since the step control still follows every edge: on a 5 us pd
   * pulse at tt, 0.5 us gave the same peak and recovery within 0.01 % and 0.1 us. Steps
@@ -48,6 +48,7 @@ if running
     echo "vref_op_mv = $&vref_op_mv"
     echo "event_end_us = 1100"
     echo "vdiv_2ms_mv = $&vdiv_2ms_mv"
+    wrdata ready.dat v(vref) v(supply) v(vdd) v(ready) v(pd)
     linearize v(vref)
     wrdata recovery.dat v(vref)
   else

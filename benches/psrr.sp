@@ -5,8 +5,8 @@ gainmatch psrr: supply rejection through the supply's source resistance
 
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 100
-xdut vdd 0 0 vref gm_top
-xinput vref 0 supervisor_input
+xdut vdd 0 0 vref ready gm_top
+xinput vref ready vdd 0 supervisor_input
 
 
 .control
@@ -14,16 +14,18 @@ xinput vref 0 supervisor_input
 * must be a running core with the divider's equaliser let go
 op
 let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
-if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and v(xdut.xloop.xdiv.enable) lt 0.1
+if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and v(xdut.xloop.enable) lt 0.1
   ac dec 20 10 1meg
   let rejection = -db(v(vref))
   meas ac psrr_100hz_db find rejection at=100
+  meas ac psrr_10khz_db find rejection at=10k
   meas ac psrr_100khz_db find rejection at=100k
   echo "psrr_100hz_db = $&psrr_100hz_db"
+  echo "psrr_10khz_db = $&psrr_10khz_db"
   echo "psrr_100khz_db = $&psrr_100khz_db"
   wrdata psrr.dat rejection
 else
-  echo "psrr: not running: vref $&v(vref) V, dv(r1) $&dv_r1 V, enable $&v(xdut.xloop.xdiv.enable) V"
+  echo "psrr: not running: vref $&v(vref) V, dv(r1) $&dv_r1 V, enable $&v(xdut.xloop.enable) V"
 end
 .endc
 .end

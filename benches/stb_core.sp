@@ -4,9 +4,9 @@ gainmatch stb_core: loop gain of the error amplifier loop, broken at vg
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 100
-xdut vdd 0 0 vref vg_drive vg_load vg2 vg2 gm_loop
+xdut vdd 0 0 vref ready vg_drive vg_load vg2 vg2 gm_loop
 xload vref 0 gm_load
-xinput vref 0 supervisor_input
+xinput vref ready vdd 0 supervisor_input
 
 
 * voltage and current injection at the break
@@ -18,7 +18,7 @@ iprobe 0 vg_load dc 0 ac 0
 * must be a running core with the divider's equaliser let go
 op
 let dv_r1 = v(xdut.vr1) - v(xdut.e2)
-if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and v(xdut.xdiv.enable) lt 0.1
+if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and v(xdut.enable) lt 0.1
   ac dec 20 1 100meg
   let voltage_ratio = -v(vg_drive) / v(vg_load)
   alter vprobe acmag = 0
@@ -39,7 +39,7 @@ if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and v(xdut.xdiv.enable) lt 0.1
   let unity_khz = unity_hz / 1e3
   echo "unity_khz = $&unity_khz"
 else
-  echo "stb_core: not running: vref $&v(vref) V, dv(r1) $&dv_r1 V, enable $&v(xdut.xdiv.enable) V"
+  echo "stb_core: not running: vref $&v(vref) V, dv(r1) $&dv_r1 V, enable $&v(xdut.enable) V"
 end
 .endc
 .end

@@ -4,9 +4,9 @@ gainmatch stb_vbe: loop gain of the vbe amplifier loop, broken at vg2
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 100
-xdut vdd 0 0 vref vg vg vg2_drive vg2_load gm_loop
+xdut vdd 0 0 vref ready vg vg vg2_drive vg2_load gm_loop
 xload vref 0 gm_load
-xinput vref 0 supervisor_input
+xinput vref ready vdd 0 supervisor_input
 
 
 * voltage and current injection at the break
@@ -21,7 +21,7 @@ iprobe 0 vg2_load dc 0 ac 0
 * must be a running core with the divider's equaliser let go
 op
 let dv_r1 = v(xdut.vr1) - v(xdut.e2)
-if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and v(xdut.xdiv.enable) lt 0.1
+if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and v(xdut.enable) lt 0.1
   ac dec 20 1 100meg
   let voltage_ratio = -v(vg2_drive) / v(vg2_load)
   alter vprobe acmag = 0
@@ -42,7 +42,7 @@ if abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and v(xdut.xdiv.enable) lt 0.1
   let unity_khz = unity_hz / 1e3
   echo "unity_khz = $&unity_khz"
 else
-  echo "stb_vbe: not running: vref $&v(vref) V, dv(r1) $&dv_r1 V, enable $&v(xdut.xdiv.enable) V"
+  echo "stb_vbe: not running: vref $&v(vref) V, dv(r1) $&dv_r1 V, enable $&v(xdut.enable) V"
 end
 .endc
 .end

@@ -11,17 +11,17 @@ gainmatch supply_dip: a 50 us supply dip from the operating point, and the recov
 * returns at 170 us
 vsupply supply 0 dc {vdd} pwl(0 {vdd} {dip_start} {vdd} {dip_start + 10u} {dip} {dip_end - 10u} {dip} {dip_end} {vdd})
 rsupply supply vdd 100
-xdut vdd 0 0 vref gm_top
-xinput vref 0 supervisor_input
+xdut vdd 0 0 vref ready gm_top
+xinput vref ready vdd 0 supervisor_input
 
 .control
-save v(vref) v(xdut.xloop.vdiv) v(xdut.xloop.ve1) v(xdut.xloop.vr1) v(xdut.xloop.e2) v(xdut.xloop.xdiv.enable)
+save v(vref) v(xdut.xloop.vdiv) v(xdut.xloop.ve1) v(xdut.xloop.vr1) v(xdut.xloop.e2) v(xdut.xloop.enable) v(supply) v(vdd) v(ready)
 * newton can land on a false root of the kit's resistor model, and a transient from
 * there can stall, so the run goes on only from a running core with the equaliser let go
 op
 let vref_op = v(vref)
 let dv_op = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
-let running = abs(vref_op - 0.6) lt 0.018 and dv_op gt 0.05 and v(xdut.xloop.xdiv.enable) lt 0.1
+let running = abs(vref_op - 0.6) lt 0.018 and dv_op gt 0.05 and v(xdut.xloop.enable) lt 0.1
 if running
   * 2 us output steps, since the step control still follows every edge: on a 5 us pd
   * pulse at tt, 0.5 us gave the same peak and recovery within 0.01 % and 0.1 us. Steps
@@ -42,6 +42,7 @@ if running
     echo "vref_op_mv = $&vref_op_mv"
     echo "event_end_us = 170"
     echo "vdiv_2ms_mv = $&vdiv_2ms_mv"
+    wrdata ready.dat v(vref) v(supply) v(vdd) v(ready) 0*v(vdd)
     linearize v(vref)
     wrdata recovery.dat v(vref)
   else

@@ -10,16 +10,16 @@ gainmatch supply_pause: a supply ramp that pauses below the operating range
 * 10 us to the pause level, 700 us there, 10 us on to vdd; the supply is in range at 720 us
 vsupply supply 0 dc {vdd} pwl(0 0 10u {pause} 710u {pause} 720u {vdd})
 rsupply supply vdd 100
-xdut vdd 0 0 vref gm_top
-xinput vref 0 supervisor_input
+xdut vdd 0 0 vref ready gm_top
+xinput vref ready vdd 0 supervisor_input
 
 .control
 op
 let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
-let running = abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and v(xdut.xloop.xdiv.enable) lt 0.1
+let running = abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05 and v(xdut.xloop.enable) lt 0.1
 let vref_op = v(vref)
 
-save v(vref) v(xdut.xloop.vdiv) v(xdut.xloop.ve1) v(xdut.xloop.vr1) v(xdut.xloop.e2)
+save v(vref) v(xdut.xloop.vdiv) v(xdut.xloop.ve1) v(xdut.xloop.vr1) v(xdut.xloop.e2) v(supply) v(vdd) v(ready)
 * 2 us output steps, since the step control still follows every edge: on a 5 us pd
 * pulse at tt, 0.5 us gave the same peak and recovery within 0.01 % and 0.1 us. Steps
 * of up to 10 us where nothing moves gave the same recovery within 0.4 us and the same
@@ -38,6 +38,7 @@ if op1.running and abs(vref_end - op1.vref_op) lt 1e-2 * op1.vref_op and dv_end 
   echo "vref_op_mv = $&vref_op_mv"
   echo "event_end_us = 720"
   echo "vdiv_2ms_mv = $&vdiv_2ms_mv"
+  wrdata ready.dat v(vref) v(supply) v(vdd) v(ready) 0*v(vdd)
   linearize v(vref)
   wrdata recovery.dat v(vref)
 else

@@ -5,8 +5,8 @@ gainmatch supply_ramp: a start from a 10 ms supply ramp, and the recovery
 
 vsupply supply 0 dc {vdd} pwl(0 0 10m {vdd})
 rsupply supply vdd 100
-xdut vdd 0 0 vref gm_top
-xinput vref 0 supervisor_input
+xdut vdd 0 0 vref ready gm_top
+xinput vref ready vdd 0 supervisor_input
 
 .control
 op
@@ -14,7 +14,7 @@ let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
 let running = abs(v(vref) - 0.6) lt 0.018 and dv_r1 gt 0.05
 let vref_op = v(vref)
 
-save v(vref) v(xdut.xloop.vdiv) v(xdut.xloop.ve1) v(xdut.xloop.vr1) v(xdut.xloop.e2)
+save v(vref) v(xdut.xloop.vdiv) v(xdut.xloop.ve1) v(xdut.xloop.vr1) v(xdut.xloop.e2) v(supply) v(vdd) v(ready)
 
 * the transient alone has a vntol of 0.1 mv, because newton chatters on the inner nodes
 * of the vbe amplifier's load stack while it is off, a millivolt above ground with one
@@ -34,6 +34,7 @@ if op1.running and abs(vref_end - op1.vref_op) lt 1e-2 * op1.vref_op and dv_end 
   echo "vref_op_mv = $&vref_op_mv"
   echo "event_end_us = 10000"
   echo "vdiv_2ms_mv = $&vdiv_2ms_mv"
+  wrdata ready.dat v(vref) v(supply) v(vdd) v(ready) 0*v(vdd)
   linearize v(vref)
   wrdata recovery.dat v(vref)
 else

@@ -7,8 +7,8 @@ gainmatch tc: vref from 0 to 70 C at the corner's process and supply
 * switches it to a 10 us ramp
 vsupply supply 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 rsupply supply vdd 100
-xdut vdd 0 0 vref gm_top
-xinput vref 0 supervisor_input
+xdut vdd 0 0 vref ready gm_top
+xinput vref ready vdd 0 supervisor_input
 
 * A dc temperature sweep of this circuit lands on false operating points of the
 * kit's resistor model (thousands of volts on one string), so every temperature gets
@@ -17,7 +17,7 @@ xinput vref 0 supervisor_input
 * and from zero on the supply ramp otherwise, because a transient from a false root can
 * stall.
 .control
-save v(vref) v(supply) v(xdut.xloop.vr1) v(xdut.xloop.e2) v(xdut.xloop.xdiv.enable)
+save v(vref) v(supply) v(xdut.xloop.vr1) v(xdut.xloop.e2) v(xdut.xloop.enable)
 setplot const
 let temperature = vector(8) * 10
 let settled = vector(8)
@@ -28,7 +28,7 @@ while k lt 8
   op
   let vref_start = v(vref)
   let dv_start = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
-  let enable_start = v(xdut.xloop.xdiv.enable)
+  let enable_start = v(xdut.xloop.enable)
   let vdd_set = v(supply)
   set supply_level = "$&vdd_set"
   if abs(vref_start - 0.6) lt 0.018 and dv_start gt 0.05 and enable_start lt 0.1

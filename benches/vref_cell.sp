@@ -7,6 +7,7 @@ gainmatch vref_cell: the whole reference with one drawn cell, at its settled ope
 .include $ROOT/circuits/gm_startup.spice
 .include $ROOT/circuits/gm_load.spice
 .include $ROOT/circuits/gm_control.spice
+.include $ROOT/circuits/gm_ready.spice
 .include $ROOT/circuits/gm_loop.spice
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
@@ -15,18 +16,18 @@ gainmatch vref_cell: the whole reference with one drawn cell, at its settled ope
 * switches it to a 10 us ramp
 vsupply supply 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 rsupply supply vdd 100
-xdut vdd 0 0 vref gm_top
-xinput vref 0 supervisor_input
+xdut vdd 0 0 vref ready gm_top
+xinput vref ready vdd 0 supervisor_input
 
 * the settled end of a transient from the operating point, where that is a running core
 * with the equaliser let go, and otherwise (a false root of the kit's resistor model) from
 * zero on the ramp for 1 ms
 .control
-save v(vref) v(supply) v(xdut.xloop.vr1) v(xdut.xloop.e2) v(xdut.xloop.xdiv.enable)
+save v(vref) v(supply) v(xdut.xloop.vr1) v(xdut.xloop.e2) v(xdut.xloop.enable)
 op
 let vref_start = v(vref)
 let dv_start = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
-let enable_start = v(xdut.xloop.xdiv.enable)
+let enable_start = v(xdut.xloop.enable)
 if abs(vref_start - 0.6) lt 0.018 and dv_start gt 0.05 and enable_start lt 0.1
   tran 1u 200u
 else

@@ -1,4 +1,4 @@
-.subckt gm_divider vdd vss ve1 vdiv ready reset pd
+.subckt gm_divider vdd vss ve1 vdiv count reset pd enable
 * equal-segment resistor strings typed out by circuits/strings.py
 
 * upper diode, well on ve1
@@ -105,7 +105,7 @@ xsb eqbottom enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 * the hold after a collapse of the core current or with the vbe loop at its limit. A timer that ran from the supply ramp ran out on a
 * 10 ms ramp while the vbe amplifier was still at its limit, and never re-armed.
 * the switch stops the copy, about 60 na, once the equaliser has let go
-xmte mirrored enable ready vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmte mirrored enable count vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtd mirrored mirrored vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtc timing mirrored vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The leak holds the timer under the inverter's threshold while the amplifier is

@@ -1,4 +1,4 @@
-.subckt gm_ota_vbe vdd vss inp inn out vg ready pd hold limit
+.subckt gm_ota_vbe vdd vss inp inn out vg count pd hold limit nbias pbias
 * equal-segment resistor strings typed out by circuits/strings.py
 
 * bias leg from vg
@@ -49,10 +49,10 @@ xmlb4 loadn4 mirror loadn3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 
 xmlb5 loadn5 mirror loadn4 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlb6 drive mirror loadn5 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ready sinks about three times the current of the vdiv side of the pair, which
+* count sinks about three times the current of the vdiv side of the pair, which
 * flows only while the loop regulates; it times the divider's equaliser
-xmra readystack mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrb ready mirror readystack vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmra countstack mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrb count mirror countstack vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dominant pole, 15 pf on drive
 * 10 pf let drive slew at about 5 mv/us, and the ctat current overshot by a fifth

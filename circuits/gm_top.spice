@@ -1,5 +1,5 @@
 * gm_top: the reference as placed, with each loop net joined and its own load
-.subckt gm_top vdd vss pd vref
-xloop vdd vss pd vref vg vg vg2 vg2 gm_loop
+.subckt gm_top vdd vss pd vref ready
+xloop vdd vss pd vref ready vg vg vg2 vg2 gm_loop
 xload vref vss gm_load
 .ends gm_top

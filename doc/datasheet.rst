@@ -33,7 +33,8 @@ Block diagram and pins
   gm_ota_err: vr1 - ve1 ──> vg        gm_ota_vbe: vr2 - vdiv ──> nfet ──> diode unit on vg2
   gm_divider: vdiv = ve1 / 2          gm_startup: pulls vg low at zero current
   gm_control: pd switches, and the hold on the VBE amplifier's output
-  gm_load: 2 pF MIM on vref
+  gm_ready: ready, low until Vref can be used
+  gm_load: 12 pF MIM on vref
 
 .. list-table::
    :header-rows: 1

@@ -28,7 +28,8 @@ VBE amplifier
 
 A first load of nfet 5 by 40 gave 46 dB of loop gain, up to 3 mV of systematic offset at fast
 and 70 C and 53 to 59 degrees of phase margin. The load is now six 1 by 20 pieces a side
-and the compensation capacitor on vg2 is 5 pF.
+and the dominant pole is 15 pF on the drive node, ahead of the output nfet. vg2 carries no
+capacitor of its own, only the gates of M4, M5 and the diode unit.
 
 Divider
 -------
@@ -197,8 +198,8 @@ pull-up, so during a long sag drive stays near its working level and the CTAT le
 below. Power-down pulls drive to vss through a switch of its own.
 
 The start-up overshoot of about 12 % came from the same amplifier. Its output slews at the
-pair's current, about 5 mV/us on 10 pF, and vg2 (about 5 pF of gate against the degenerated
-diode unit) and vr2 (R2 against the pair's gates) follow the output current about 10 us late,
+pair's current, about 5 mV/us on 10 pF, and vg2 (the gates of M4, M5 and the diode unit,
+against the degenerated diode unit) and vr2 (R2 against the pair's gates) follow the output current about 10 us late,
 so drive runs some 50 mV past its final value before vr2 reaches vdiv, and the CTAT current
 overshoots by about a third. Start-up runs of the whole reference at slow, 0 C:
 

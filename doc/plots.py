@@ -212,6 +212,42 @@ def event_plot(runs, target):
     figure.savefig(target)
 
 
+def ready_plot(runs, target):
+    """ready against Vref and the supply through a start, a sag and a pd pulse at tt."""
+    events = [
+        ("startup", "tt_temp_0", "start from a 10 us ramp", (0, 800e-6)),
+        ("supply_sag", "tt_sag_1.2", "400 us sag to 1.2 V", (50e-6, 850e-6)),
+        ("powerdown", "tt_temp_0", "1 ms pd pulse", (50e-6, 1550e-6)),
+    ]
+    figure, axes = plt.subplots(2, 3, figsize=(8, 4.2), dpi=100, sharex="col", gridspec_kw={"height_ratios": [2, 1]})
+    for column, (bench, name, title, (start, stop)) in enumerate(events):
+        run = bench_folder(runs, bench) / name
+        operating_point = read_log_value(run / "run.log", "vref_op_mv")
+        time, (vref, supply, vdd, ready, pd) = read_wrdata(run / "ready.dat", vectors=5)
+        shown = (time >= start) & (time <= stop)
+        microseconds = time[shown] * 1e6
+        top, bottom = axes[0, column], axes[1, column]
+        top.axhspan(operating_point * 0.99, operating_point * 1.01, color="grey", alpha=0.2, linewidth=0)
+        top.plot(microseconds, vref[shown] * 1e3, linewidth=1, color="C0")
+        top.set_ylim(operating_point * 0.9, operating_point * 1.05)
+        top.set_title(title, fontsize=9)
+        top.grid(alpha=0.3)
+        bottom.plot(microseconds, vdd[shown], linewidth=1, color="C7", label="vdd")
+        bottom.plot(microseconds, ready[shown], linewidth=1, color="C2", label="ready")
+        if pd.any():
+            bottom.plot(microseconds, pd[shown], linewidth=1, color="C3", linestyle="--", label="pd")
+        bottom.set_xlabel("time (us)")
+        bottom.grid(alpha=0.3)
+    axes[0, 0].set_ylabel("Vref (mV)")
+    axes[1, 0].set_ylabel("V")
+    handles = [Line2D([], [], color=color, linestyle=style, label=label) for color, style, label in
+               [("C7", "-", "vdd"), ("C2", "-", "ready"), ("C3", "--", "pd")]]
+    handles.append(Patch(color="grey", alpha=0.3, linewidth=0, label="1 % of the operating point"))
+    axes[1, 2].legend(handles=handles, fontsize=7, loc="center right")
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 def main(runs):
     temperature_plot(runs, MODEL, "doc/vref_temperature.png")
     mismatch_plot(MISMATCH, MODEL, "doc/mismatch.png")
@@ -220,6 +256,7 @@ def main(runs):
     noise_plot(runs, "doc/noise.png")
     supply_events_plot(runs, "doc/supply_events.png")
     event_plot(runs, "doc/events.png")
+    ready_plot(runs, "doc/ready.png")
 
 
 if __name__ == "__main__":

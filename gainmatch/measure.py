@@ -188,3 +188,90 @@ def read_log_value(path, name):
     if value is None:
         raise MeasurementError(f"{path}: no line '{name} = number'")
     return value
+
+
+# below this ready reads low at any supply, so that a block without supply is not ready
+READY_FLOOR = 0.05
+
+
+def ready_high(ready, vdd):
+    """Samples where ready reads high against half the block's supply, each widened by one
+    sample either side, so that an edge between two samples is never missed."""
+    ready = _finite_array(ready, "ready")
+    vdd = _finite_array(vdd, "supply")
+    if ready.size != vdd.size:
+        raise MeasurementError(f"ready and supply differ in length ({ready.size} and {vdd.size})")
+    high = (ready > vdd / 2) & (ready > READY_FLOOR)
+    widened = high.copy()
+    widened[1:] |= high[:-1]
+    widened[:-1] |= high[1:]
+    return widened
+
+
+def lowest_while_ready(vref, ready, vdd, final, expected=0.6):
+    """Lowest Vref while ready is high, against the final value, as a fraction of it."""
+    vref = _finite_array(vref, "values")
+    if abs(final - expected) > FINAL_TOLERANCE * expected:
+        raise MeasurementError(f"final value {final:g} V is not within {FINAL_TOLERANCE:.0%} of {expected:g} V")
+    high = ready_high(ready, vdd)
+    if high.size != vref.size:
+        raise MeasurementError(f"ready and values differ in length ({high.size} and {vref.size})")
+    if not high.any():
+        raise MeasurementError("ready is never high")
+    return (vref[high].min() - final) / final
+
+
+def last_rise(time, values, level):
+    """Time of the last crossing of a level from below, or None if the trace never is below it."""
+    time, values = _curve(time, values, "times", "values", 2)
+    below = values < level
+    if not below.any():
+        return None
+    last = np.flatnonzero(below)[-1]
+    if last == values.size - 1:
+        raise MeasurementError(f"trace ends below {level:g}")
+    step = (level - values[last]) / (values[last + 1] - values[last])
+    return time[last] + step * (time[last + 1] - time[last])
+
+
+def ready_rise(time, ready, vdd, start):
+    """Time from start to the point after which ready stays high to the end of the trace."""
+    time = _finite_array(time, "times")
+    ready = np.asarray(ready, dtype=float)
+    high = (ready > np.asarray(vdd, dtype=float) / 2) & (ready > READY_FLOOR)
+    if high.size != time.size:
+        raise MeasurementError(f"ready and times differ in length ({high.size} and {time.size})")
+    if not high[-1]:
+        raise MeasurementError("ready is low at the end of the trace")
+    low = np.flatnonzero(~high)
+    rise = time[low[-1] + 1] if low.size else time[0]
+    return max(rise - start, 0.0)
+
+
+# the source ends exactly on 1.62 V at the slow corner
+IN_RANGE = 1.62 - 1e-4
+
+
+def event_instant(time, supply, vdd, pd):
+    """The later of the supply's last rise into the operating range and pd's last fall."""
+    time = _finite_array(time, "times")
+    instants = [time[0]]
+    rise = last_rise(time, supply, IN_RANGE)
+    if rise is not None:
+        instants.append(rise)
+    pd_high = np.flatnonzero(np.asarray(pd, dtype=float) > np.asarray(vdd, dtype=float) / 2)
+    if pd_high.size:
+        if pd_high[-1] == time.size - 1:
+            raise MeasurementError("pd is high at the end of the trace")
+        instants.append(time[pd_high[-1] + 1])
+    return max(instants)
+
+
+def ready_figures(path, final):
+    """The lowest Vref while ready is high, in %, and the rise of ready after the event, in us,
+    from a trace of vref, the supply source, the block's supply, ready and pd."""
+    time, (vref, supply, vdd, ready, pd) = read_wrdata(path, vectors=5)
+    return {
+        "ready_vref_pct": lowest_while_ready(vref, ready, vdd, final) * 100,
+        "ready_rise_us": ready_rise(time, ready, vdd, event_instant(time, supply, vdd, pd)) * 1e6,
+    }

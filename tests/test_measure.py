@@ -7,9 +7,14 @@ import pytest
 from gainmatch.measure import (
     MeasurementError,
     box_tc_ppm,
+    event_instant,
+    last_rise,
+    lowest_while_ready,
     peak_excess,
     read_log_value,
     read_wrdata,
+    ready_high,
+    ready_rise,
     settling_time,
     sigma_interval,
     sigma_over_mean,
@@ -342,3 +347,82 @@ def test_log_last_value():
 def test_log_rejects(name, message):
     with pytest.raises(MeasurementError, match=message):
         read_log_value(CASES / name, "vref_op_mv")
+
+
+# reference-good output
+
+def test_ready_high_widened_by_a_sample():
+    ready = np.array([0.0, 0.0, 1.8, 0.0, 0.0])
+    assert ready_high(ready, np.full(5, 1.8)).tolist() == [False, True, True, True, False]
+
+
+def test_ready_high_against_half_the_supply():
+    vdd = np.array([1.8, 1.8, 1.0, 1.0, 1.0, 1.8, 1.8])
+    ready = np.array([0.0, 0.0, 0.0, 0.6, 0.0, 0.0, 0.0])
+    assert ready_high(ready, vdd).tolist() == [False, False, True, True, True, False, False]
+
+
+def test_ready_high_not_without_supply():
+    assert not ready_high(np.array([-1e-13, 0.0, 0.04]), np.array([-2e-13, 0.0, 0.05])).any()
+
+
+def test_lowest_while_ready_ignores_low_ready():
+    vref = np.array([0.6, 0.6, 0.3, 0.3, 0.6, 0.597])
+    ready = np.array([1.8, 0.0, 0.0, 0.0, 0.0, 1.8])
+    assert lowest_while_ready(vref, ready, np.full(6, 1.8), 0.6) == pytest.approx(-0.005)
+
+
+def test_lowest_while_ready_takes_the_sample_beside_an_edge():
+    vref = np.array([0.6, 0.59, 0.3, 0.3])
+    ready = np.array([1.8, 1.8, 0.0, 0.0])
+    assert lowest_while_ready(vref, ready, np.full(4, 1.8), 0.6) == pytest.approx(-0.5)
+
+
+def test_lowest_while_ready_never_high():
+    with pytest.raises(MeasurementError, match="never high"):
+        lowest_while_ready(np.full(4, 0.6), np.zeros(4), np.full(4, 1.8), 0.6)
+
+
+def test_last_rise_interpolates():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    supply = np.array([1.8, 1.0, 1.0, 1.8, 1.8])
+    assert last_rise(time, supply, 1.62) == pytest.approx(2.775)
+
+
+def test_last_rise_none_above():
+    assert last_rise(np.arange(3.0), np.full(3, 1.8), 1.62) is None
+
+
+def test_ready_rise_after_the_last_low():
+    time = np.arange(0.0, 10.0)
+    ready = np.array([1.8, 0, 0, 1.8, 0, 0, 1.8, 1.8, 1.8, 1.8])
+    assert ready_rise(time, ready, np.full(10, 1.8), 2.0) == pytest.approx(4.0)
+
+
+def test_ready_rise_high_throughout():
+    assert ready_rise(np.arange(5.0), np.full(5, 1.8), np.full(5, 1.8), 2.0) == 0.0
+
+
+def test_ready_rise_low_at_the_end():
+    with pytest.raises(MeasurementError, match="low at the end"):
+        ready_rise(np.arange(5.0), np.array([1.8, 1.8, 1.8, 1.8, 0.0]), np.full(5, 1.8), 2.0)
+
+
+def test_event_instant_later_of_supply_and_pd():
+    time = np.arange(0.0, 10.0)
+    supply = np.array([1.8, 1.0, 1.0, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8])
+    vdd = supply - 1e-4
+    pd = np.array([0, 0, 0, 0, 1.8, 1.8, 0, 0, 0, 0])
+    assert event_instant(time, supply, vdd, pd) == pytest.approx(6.0)
+    assert event_instant(time, supply, vdd, np.zeros(10)) == pytest.approx(2.775, abs=1e-3)
+
+
+def test_event_instant_source_ending_on_the_range():
+    time = np.arange(0.0, 4.0)
+    supply = np.array([0.0, 0.81, 1.62, 1.62])
+    assert event_instant(time, supply, supply, np.zeros(4)) == pytest.approx(1.0 + 0.8099 / 0.81, rel=1e-6)
+
+
+def test_event_instant_pd_high_at_the_end():
+    with pytest.raises(MeasurementError, match="pd is high"):
+        event_instant(np.arange(3.0), np.full(3, 1.8), np.full(3, 1.8), np.array([0, 1.8, 1.8]))

@@ -28,6 +28,17 @@ def write_wrdata(path, x, y):
     path.write_text("".join(f" {a:.8e}  {b:.8e} \n" for a, b in zip(x, y)))
 
 
+def write_vectors(path, time, *vectors):
+    path.write_text("".join("".join(f" {t:.8e}  {value:.8e} " for value in row) + "\n" for t, *row in zip(time, *vectors)))
+
+
+def write_ready(folder, time, vref, supply=None, ready=None, pd=None):
+    supply = np.full(time.size, 1.8) if supply is None else supply
+    ready = supply.copy() if ready is None else ready
+    pd = np.zeros(time.size) if pd is None else pd
+    write_vectors(folder / "ready.dat", time, vref, supply, supply - 1e-4, ready, pd)
+
+
 def figure(result, name):
     assert result.returncode == 0, result.stderr
     lines = [line for line in result.stdout.splitlines() if line.startswith(f"{name} = ")]
@@ -87,6 +98,8 @@ def test_tc_post_without_folder():
 def write_startup(folder, vref, final_mv=600.0, time_step=1e-6):
     time = np.arange(vref.size) * time_step
     write_wrdata(folder / "startup.dat", time, vref)
+    supply = np.clip(time / 10e-6, 0, 1) * 1.8
+    write_ready(folder, time, vref, supply, np.where(time > 300e-6, supply, 0.0))
     if final_mv is not None:
         (folder / "run.log").write_text(f"Circuit: startup bench\nvref_op_mv = {final_mv}\n")
 
@@ -108,7 +121,8 @@ def test_startup_post_peak(tmp_path):
     write_startup(tmp_path, 0.6 * (1 + 0.1 * np.exp(-time / 100e-6)))
     result = run_post(STARTUP_POST, tmp_path)
     assert figure(result, "peak_pct") == pytest.approx(10.0, abs=0.01)
-    assert len(result.stdout.splitlines()) == 2
+    assert figure(result, "ready_rise_us") == pytest.approx(300.0 - 9.0, abs=1.1)
+    assert len(result.stdout.splitlines()) == 4
 
 
 def test_startup_post_flat_zero(tmp_path):
@@ -167,6 +181,7 @@ def test_startup_post_bad_trace(tmp_path, case, reason):
 
 def write_recovery(folder, time, vref, final_mv=600.0, end_us=700.0):
     write_wrdata(folder / "recovery.dat", time, vref)
+    write_ready(folder, time, vref)
     (folder / "run.log").write_text(f"vref_op_mv = {final_mv}\nevent_end_us = {end_us}\n")
 
 
@@ -236,3 +251,44 @@ def test_recovery_post_bad_trace(tmp_path, case, reason):
     if case:
         shutil.copy(CASES / case, tmp_path / "recovery.dat")
     assert_refused(run_post(RECOVERY_POST, tmp_path), reason)
+
+
+def test_recovery_post_ready_through_a_sag(tmp_path):
+    time = np.arange(0, 3.0e-3, 1e-6)
+    supply = np.where((time > 300e-6) & (time < 700e-6), 1.2, 1.8)
+    vref = np.where((time > 310e-6) & (time < 750e-6), 0.45, 0.6)
+    vref[305] = 0.597
+    ready = np.where((time > 306e-6) & (time < 1000e-6), 0.0, supply)
+    write_wrdata(tmp_path / "recovery.dat", time, vref)
+    write_ready(tmp_path, time, vref, supply, ready)
+    (tmp_path / "run.log").write_text("vref_op_mv = 600.0\nevent_end_us = 700\n")
+    result = run_post(RECOVERY_POST, tmp_path)
+    assert figure(result, "ready_vref_pct") == pytest.approx(-0.5, abs=1e-6)
+    assert figure(result, "ready_rise_us") == pytest.approx(300.0, abs=1.1)
+
+
+def test_recovery_post_ready_high_in_the_sag(tmp_path):
+    time = np.arange(0, 3.0e-3, 1e-6)
+    supply = np.where((time > 300e-6) & (time < 700e-6), 1.2, 1.8)
+    vref = np.where((time > 310e-6) & (time < 750e-6), 0.45, 0.6)
+    write_wrdata(tmp_path / "recovery.dat", time, vref)
+    write_ready(tmp_path, time, vref, supply)
+    (tmp_path / "run.log").write_text("vref_op_mv = 600.0\nevent_end_us = 700\n")
+    result = run_post(RECOVERY_POST, tmp_path)
+    assert figure(result, "ready_vref_pct") == pytest.approx(-25.0, abs=1e-6)
+    assert figure(result, "ready_rise_us") == pytest.approx(0.0)
+
+
+def test_recovery_post_missing_ready(tmp_path):
+    time = np.arange(0, 3.0e-3, 1e-6)
+    write_recovery(tmp_path, time, event(time, 700e-6, overshoot=0.05))
+    (tmp_path / "ready.dat").unlink()
+    assert_refused(run_post(RECOVERY_POST, tmp_path), "ready.dat: no such file")
+
+
+def test_recovery_post_ready_low_at_the_end(tmp_path):
+    time = np.arange(0, 3.0e-3, 1e-6)
+    vref = event(time, 700e-6, overshoot=0.05)
+    write_recovery(tmp_path, time, vref)
+    write_ready(tmp_path, time, vref, ready=np.where(time < 100e-6, 1.8, 0.0))
+    assert_refused(run_post(RECOVERY_POST, tmp_path), "ready is low at the end")

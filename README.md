@@ -28,7 +28,8 @@ onto R2. Both currents sum into R3:
   gm_ota_err: vr1 - ve1 ──> vg        gm_ota_vbe: vr2 - vdiv ──> nfet ──> diode unit on vg2
   gm_divider: vdiv = ve1 / 2          gm_startup: pulls vg low at zero current
   gm_control: pd switches, and the hold on the VBE amplifier's output
-  gm_load: 2 pF MIM on vref
+  gm_ready: ready, low until Vref can be used
+  gm_load: 12 pF MIM on vref
 ```
 
 ## Results
@@ -109,8 +110,9 @@ caught.
 | gm_ota_vbe | VBE amplifier: pfet pair, nfet load, 15 pF dominant pole, an nfet driving a diode unit on vg2, the limit detector beside that nfet, and the switches that empty its drive node | schematic |
 | gm_divider | two lvt pfet diodes in series from ve1, and the start-up equaliser with its timer | schematic |
 | gm_startup | pulls vg low while the core current is under about a quarter of nominal | schematic |
-| gm_load | 2 pF of MIM on vref, placed by gm_top | schematic |
+| gm_load | 12 pF of MIM on vref, placed by gm_top, which with R3 filters supply steps | schematic |
 | gm_control | power-down switches on vg and vg2, and the hold that the kick or the VBE loop's limit detector starts | schematic |
+| gm_ready | ready: a nor of pd, the kick, the hold, both loops' limits and a fast supply fall, held low until the equaliser has let go, with a release delay | schematic |
 
 R1 belongs to gm_outmirror rather than to the core, because its ratio to R3 sets the PTAT part of
 Vref and only one array can give both a common centroid.
@@ -122,7 +124,8 @@ Vref and only one array can give both a common centroid.
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 | pd | input | power-down, vdd domain, high to stop the block; tie to vss where it is always on |
-| vref | output | 600 mV with its own 2 pF of MIM, for a comparator pair's gates |
+| vref | output | 600 mV with its own 12 pF of MIM, for a comparator pair's gates |
+| ready | output | reference good, vdd domain: never high while Vref is more than 1 % below its operating point |
 
 ## Commands
 
