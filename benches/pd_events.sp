@@ -3,10 +3,8 @@ gainmatch pd_events: pd in the middle of other events, and the wake-up after it
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
 * KLU, since the default solver spent 162 s of a 226 s powerdown run at slow
-* refactoring its matrix; KLU gave the same standby current and 2 ms error in 36 s.
-* reltol 1e-4 gave every event figure within 1 us, 0.01 % of Vref and 1.5 mV of the
-* descent's supply levels at 1e-5, in 60 to 75 % of the time.
-.options klu reltol=1e-4
+* refactoring its matrix; KLU gave the same standby current and 2 ms error in 36 s
+.options klu
 .param event=1
 
 * Every event ends at 520 us, where the recovery is measured from. Events 1 and 3

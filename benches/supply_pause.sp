@@ -3,10 +3,8 @@ gainmatch supply_pause: a supply ramp that pauses below the operating range
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
 * KLU, since the default solver spent 162 s of a 226 s powerdown run at slow
-* refactoring its matrix; KLU gave the same standby current and 2 ms error in 36 s.
-* reltol 1e-4 gave every event figure within 1 us, 0.01 % of Vref and 1.5 mV of the
-* descent's supply levels at 1e-5, in 60 to 75 % of the time.
-.options klu reltol=1e-4
+* refactoring its matrix; KLU gave the same standby current and 2 ms error in 36 s
+.options klu
 .param pause=1.3
 
 * 10 us to the pause level, 700 us there, 10 us on to vdd; the supply is in range at 720 us

@@ -3,10 +3,8 @@ gainmatch supply_sag: a 400 us sag of the supply from the operating point that l
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
 * KLU, since the default solver spent 162 s of a 226 s powerdown run at slow
-* refactoring its matrix; KLU gave the same standby current and 2 ms error in 36 s.
-* reltol 1e-4 gave every event figure within 1 us, 0.01 % of Vref and 1.5 mV of the
-* descent's supply levels at 1e-5, in 60 to 75 % of the time.
-.options klu reltol=1e-4
+* refactoring its matrix; KLU gave the same standby current and 2 ms error in 36 s
+.options klu
 .param sag=1.2 sag_start=100u sag_end=520u
 
 * from the operating point, 10 us edges and 400 us at the sag level; the supply is
