@@ -13,8 +13,9 @@ xinput vref ready vdd 0 supervisor_input
 * the transient of the same sample settles normally.
 .control
 * 1 ms, because a few mismatch samples still move by 0.02 % between 700 and 800 us
-* while the divider's equaliser lets go
-tran 1u 1m uic
+* while the divider's equaliser lets go. Steps of up to 10 us once the start is over
+* gave the same figures within 1 uV at tt, slow and a mismatch sample in 80 % of the time.
+tran 2u 1m 0 10u uic
 meas tran vref_end avg v(vref) from=980u to=1m
 meas tran vref_late avg v(vref) from=880u to=900u
 meas tran isupply avg i(vsupply) from=980u to=1m

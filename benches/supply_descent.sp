@@ -25,10 +25,10 @@ let vref_op = v(vref)
 let dv_op = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
 let running = abs(vref_op - 0.6) lt 0.018 and dv_op gt 0.05 and v(xdut.xloop.enable) lt 0.1
 if running
-  * 1.25 ms after the supply is back, for the timer to run out once more. Steps of at
-  * most 2 us, since with 5 us the hold node ran away to a false root of the kit's
-  * resistor model at sf_cold (-6 kV) at one time point.
-  let span = 1.4e-3 + 2 * (v(supply) - 1.0) * 1e-3
+  * 1.05 ms after the supply is back, the window of the ready rows. Steps of at most
+  * 2 us, since with 5 us the hold node ran away to a false root of the kit's resistor
+  * model at sf_cold (-6 kV) at one time point.
+  let span = 1.2e-3 + 2 * (v(supply) - 1.0) * 1e-3
   tran 2u $&span 0 2u
   meas tran vref_before avg v(vref) from=20u to=50u
   if abs(vref_before - op1.vref_op) lt 2e-4 * op1.vref_op
