@@ -3,7 +3,7 @@ gainmatch-reference datasheet
 
 gainmatch-reference is an untrimmed 0.6 V current-mode bandgap reference on SKY130 (sky130A)
 for the always-on supervisor and sleep-mode rail of a power-management chip. It draws about
-1.28 uA from a 1.62 to 1.98 V supply, works from 0 to 70 C and holds its mismatch spread to
+1.32 uA from a 1.62 to 1.98 V supply, works from 0 to 70 C and holds its mismatch spread to
 about 0.36 % (sigma/mean) without trim.
 
 A Banba core with an emitter ratio of 24 and a mirror ratio of 3 makes a PTAT current of about
@@ -54,14 +54,19 @@ Block diagram and pins
    * - vref
      - output
      - 600 mV from R3 (about 2.6 MOhm at tt), for MOS gates only
+   * - ready
+     - output
+     - reference good, vdd domain CMOS output: never high while Vref is more than 1 % below its
+       operating point (Operating modes)
 
 Operating conditions
 --------------------
 
-The supply is 1.62 to 1.98 V and the temperature 0 to 70 C. The output carries its own 2 pF
+The supply is 1.62 to 1.98 V and the temperature 0 to 70 C. The output carries its own 12 pF
 of MIM, placed in gm_top, and drives the gates of the supervisor's comparator pair. Every bench
-feeds vdd from a 10 us ramp through 100 Ohm and loads vref with an nfet pair (W = 4 um,
-L = 1 um). pd is driven through 1 kOhm with 10 ns edges, or from a kit inverter on the block's
+feeds vdd from a 10 us ramp through 100 Ohm, loads vref with an nfet pair (W = 4 um,
+L = 1 um) and ready with a kit inverter (W = 1 and 0.5 um, L = 0.15 um) on the block's own
+supply. pd is driven through 1 kOhm with 10 ns edges, or from a kit inverter on the block's
 own supply where the supply moves.
 
 .. list-table::
@@ -100,13 +105,14 @@ Results
 -------
 
 Every transistor figure below comes from ``signoff run signoff/gainmatch.toml`` in the CI run
-on commit 582b64f, with gm_core, gm_ota_err and gm_outmirror extracted from their layouts
-(capacitance only) and the VBE amplifier, the divider, the start-up cell, the control cell and
-the load as schematics (marked E). signoff calls such a mixed run "on the schematic". Model
-figures (marked M) come from the model benches of the same run, or from ``make model`` on commit
-50d3988 where marked M50, and figures marked R from the records of the long runs, which name
-their commits. The tc, model and psrr benches read the operating point, and the event benches
-meet their event 100 us into a transient from it (design notes, Sign-off time).
+on commit 78e9118, with gm_core, gm_ota_err and gm_outmirror extracted from their layouts
+(capacitance only) and the VBE amplifier, the divider, the start-up cell, the control cell, the
+ready cell and the load as schematics (marked E). signoff calls such a mixed run "on the
+schematic". Model figures (marked M) come from the model benches of the same run, or from
+``make model`` on commit 50d3988 where marked M50, and figures marked R from the records of the
+long runs, which name their commits. The tc, model and psrr benches read the operating point,
+and the event benches meet their event 100 us into a transient from it (design notes, Sign-off
+time).
 
 .. list-table::
    :header-rows: 1
@@ -120,14 +126,14 @@ meet their event 100 us into a transient from it (design notes, Sign-off time).
      - from
    * - Vref (mV)
      - 594 to 606 at tt, 582 to 618 elsewhere
-     - 599.98
+     - 599.97
      - 599.94
      - 598.36
      - 598.72
      - E, op
    * - sigma/mean of Vref
      - at most 0.6 %, stretch 0.4 %
-     - 0.374 % (30 samples), 0.372 % (300 samples), 0.366 % (model)
+     - 0.407 % (30 samples, stretch missed), 0.372 % (300 samples), 0.366 % (model)
      - not run
      - not run
      - not run
@@ -148,49 +154,56 @@ meet their event 100 us into a transient from it (design notes, Sign-off time).
      - M, model_tc
    * - supply current (uA)
      - 1.5 at tt
-     - 1.282
+     - 1.321
      - not judged
      - not judged
      - not judged
      - E, op
    * - rejection at 100 Hz (dB)
      - at least 40
-     - 65.8
-     - 57.5
-     - 69.6
+     - 65.4
      - 57.4
+     - 69.0
+     - 57.3
+     - E, psrr
+   * - rejection at 10 kHz (dB)
+     - none
+     - 33.1
+     - 33.4
+     - 33.0
+     - 32.7
      - E, psrr
    * - rejection at 100 kHz (dB)
      - stretch, at least 20
-     - 27.1
-     - 27.5
-     - 26.1
-     - 26.9
+     - 41.6
+     - 42.2
+     - 40.4
+     - 41.4
      - E, psrr
    * - start-up to 1 %, 0 C and 70 C (us)
      - at most 500
-     - 329, 243
-     - 432, 319
-     - 243, 180
-     - 336, 251
+     - 311, 243
+     - 424, 328
+     - 225, 175
+     - 315, 237
      - E, startup
    * - error loop phase margin, 0 C and 70 C (deg)
      - at least 50
-     - 61.3, 61.4
-     - 61.8, 62.0
-     - 60.7, 60.8
-     - 61.4, 61.5
+     - 61.3, 61.5
+     - 61.9, 62.0
+     - 60.8, 60.9
+     - 61.5, 61.6
      - E, stb_core
    * - VBE loop phase margin, 0 C and 70 C (deg)
      - at least 50
-     - 74.1, 71.8
+     - 74.1, 71.9
      - 76.1, 74.3
      - 71.3, 68.8
      - 74.6, 72.9
      - E, stb_vbe
    * - output noise at 1 kHz (uV/rtHz)
      - at most 3
-     - 1.16 (1.10 model)
+     - 1.13 (1.10 model)
      - not run
      - not run
      - not run
@@ -204,10 +217,12 @@ meet their event 100 us into a transient from it (design notes, Sign-off time).
      - E and M, model
 
 The noise figure restores the thermal noise of every res_xhigh_po body, which the kit's model
-leaves silent in ngspice (0.97 uV/rtHz without it). The 30 mismatch samples are a new draw of
-the kit's per-instance mismatch, because the cells added for power-down shift the draws of
-every later instance; the 300-sample figure is from commit 52fe798 (R). The other crossings of
-the ranges were run once outside CI on commit 52fe798 (Records of the long runs, crossings).
+leaves silent in ngspice (0.95 uV/rtHz without it). The 30 fixed-seed mismatch samples drew new
+values when gm_ready and the larger load entered the netlist, because every added instance
+shifts the kit's per-instance draws of the later ones. They give 0.407 %, which misses the
+0.4 % stretch (0.374 % on commit 582b64f, before those cells). The 300-sample figure is from
+commit 52fe798 (R). The other crossings of the ranges were run once outside CI on commit
+5b7e60a (Records of the long runs, crossings).
 
 Rows of the project's own, same run (E):
 
@@ -234,22 +249,28 @@ Rows of the project's own, same run (E):
      - 63.7, 63.2
    * - rejection at 100 Hz (dB)
      - at least 46
-     - 65.8
-     - 57.5
-     - 69.6
+     - 65.4
      - 57.4
+     - 69.0
+     - 57.3
+   * - rejection at 100 kHz, with the output filter (dB)
+     - at least 40
+     - 41.6
+     - 42.2
+     - 40.4
+     - 41.4
    * - abs(vdiv - ve1/2) 500 us after start, 0 C and 70 C (mV)
      - at most 1
      - 0.33, 0.10
-     - 0.41, 0.12
+     - 0.44, 0.12
      - 0.10, 0.00
      - 0.08, 0.29
    * - recovery to 1 % after dips to 1.0, 0.5 and 0 V (us)
      - at most 500
-     - 84, 153, 159
-     - 96, 197, 211
-     - 5, 106, 110
-     - 150, 172, 183
+     - 135, 187, 190
+     - 205, 253, 261
+     - 67, 136, 139
+     - 182, 195, 200
    * - Vref error 2 ms after those dips (%)
      - at most 0.1
      - 0.0001, 0.0001, 0.0001
@@ -261,11 +282,12 @@ Rows of the project's own, same run (E):
      - 0.000, 0.000, 0.000
      - 0.12, 0.10, 0.10
      - 0.000, 0.000, 0.000
-     - 0.01, 0.02, 0.04
+     - 0.01, 0.02, 0.05
 
 The dip rows recover more slowly than before power-down was added (at most 87 us on commit
 50d3988), because a collapsed core now restarts through a kick held under a microamp and a
-hold of about 25 us on the VBE amplifier (design notes).
+hold of about 25 us on the VBE amplifier (design notes). The 12 pF output filter slows the last
+part of the recovery further (at most 211 us with 2 pF on vref, on commit 582b64f).
 
 Headroom at the operating point
 -------------------------------
@@ -295,7 +317,7 @@ Each margin is a row of the project's own, same run (E).
      - 237
    * - M1 VSD
      - 200
-     - 900
+     - 899
      - 690
      - 1130
      - 692
@@ -355,45 +377,46 @@ point, the current is averaged 0.5 to 1 ms later, and pd falls after 1 ms.
      - sf_cold
    * - supply current with pd high, 0 C and 70 C (nA)
      - at most 10, and 1 at 27 C at tt
-     - 0.67, 0.84 (0.72 at 27 C)
-     - 0.60, 0.76
-     - 0.83, 1.03
-     - 0.60, 0.77
+     - 0.85, 1.04 (0.91 at 27 C)
+     - 0.77, 0.95
+     - 1.03, 1.23
+     - 0.76, 0.97
    * - wake-up to 1 % after pd falls, 0 C and 70 C (us)
      - at most 500
-     - 310, 229
-     - 408, 303
-     - 227, 168
-     - 316, 237
+     - 323, 257
+     - 439, 342
+     - 233, 190
+     - 321, 247
    * - peak Vref after pd falls, 0 C and 70 C (%)
      - at most +10
-     - 3.1, 3.3
-     - 2.2, 2.5
-     - 4.0, 4.1
-     - 3.1, 3.6
+     - 0.0, 0.0
+     - 0.0, 0.0
+     - 0.0, 0.0
+     - 0.0, 0.1
    * - Vref error 2 ms after pd falls, 0 C and 70 C (%)
      - at most 0.1
      - not judged
      - 0.018, 0.000
      - not judged
-     - 0.007, 0.020
+     - 0.007, 0.021
    * - recovery after a 5 us pd pulse, after pd is released half way up a 100 us ramp, and after a 100 us pd pulse in a sag to 1.2 V (us)
      - at most 500
-     - 297, 256, 99
-     - 435, 399, 244
-     - 185, 141, 32
-     - 339, 304, 157
+     - 319, 244, 121
+     - 470, 391, 277
+     - 211, 135, 7
+     - 347, 282, 164
    * - peak Vref after the same three events (%)
      - at most +10
-     - 2.6, 6.4, 2.9
-     - 1.9, 5.2, 2.0
-     - 3.1, 7.1, 5.3
-     - 2.6, 6.3, 2.9
+     - 0.0, 0.0, 0.0
+     - 0.0, 0.0, 0.0
+     - 0.0, 0.0, 1.1
+     - 0.0, 0.3, 0.0
 
 Supply events, same run (E). Each sag starts 100 us into a transient from the operating
 point, with 10 us edges, and the paused ramp goes to 1.3 V in 10 us, holds 700 us and goes on
-to vdd in 10 us. Peaks are above the operating point, and the 2 ms rows are judged at slow and
-sf_cold, where the divider's lvt diodes carry the least current and drain slowest.
+to vdd in 10 us. Peaks are above the operating point, and a negative peak means that Vref came
+back from below without passing it. The 2 ms rows are judged at slow and sf_cold, where the
+divider's lvt diodes carry the least current and drain slowest.
 
 .. list-table::
    :header-rows: 1
@@ -406,65 +429,149 @@ sf_cold, where the divider's lvt diodes carry the least current and drain slowes
      - sf_cold
    * - limit detector during the 1.2 V sag (V)
      - at least 1, where the limit is reached
-     - 1.23
      - 1.28
+     - 1.21
      - low, both loops regulate
      - 1.22
    * - peak Vref after sags to 1.2 V and 1.4 V (%)
      - at most +3
-     - 0.38, 3.06
-     - 0.81, 3.20
-     - 4.68, 4.27
-     - 1.90, 1.43
+     - 0.00, 1.13
+     - -0.02, 1.15
+     - 1.57, 1.73
+     - 0.00, 0.00
    * - peak Vref after the paused ramp (%)
      - at most +3
-     - 6.50
-     - 0.21
-     - 4.87
-     - 1.46
+     - 2.30
+     - -0.02
+     - 1.94
+     - 0.00
    * - back within 1 % after sags to 1.2 V and 1.4 V (us)
      - at most 500
-     - 50, 15
-     - 54, 27
-     - 24, 13
-     - 87, 11
+     - 127, 15
+     - 110, 31
+     - 12, 20
+     - 114, 67
    * - back within 1 % after the paused ramp (us)
      - at most 500
-     - 22
-     - 43
-     - 12
-     - 141
+     - 45
+     - 121
+     - 20
+     - 69
    * - Vref error 2 ms after sags to 1.2 V and 1.4 V, and after the paused ramp (%)
      - at most 0.1
      - not judged
-     - 0.020, 0.005, 0.021
+     - 0.019, 0.005, 0.022
      - not judged
      - 0.004, 0.000, 0.001
    * - abs(vdiv - ve1/2) 2 ms after the same (mV)
      - at most 1
      - not judged
-     - 0.12, 0.03, 0.13
+     - 0.11, 0.03, 0.13
      - not judged
      - 0.02, 0.00, 0.01
    * - limit detector 400 to 800 us after a 10 us ramp to 1.62 V (uV)
      - at most 0.1 V
-     - 0.02
-     - 0.02
-     - 0.02
-     - 0.02
+     - 10.80
+     - 5.96
+     - 0.03
+     - 7.06
    * - peak Vref during a start from a 10 us ramp, 0 C and 70 C (%)
      - at most +10
-     - 6.4, 6.1
-     - 5.2, 5.2
-     - 7.5, 7.1
-     - 6.3, 6.5
+     - 0.1, 0.0
+     - 0.0, 0.0
+     - 0.5, 0.0
+     - 0.3, 0.1
 
 The equaliser lets go after every start: its enable reads under 1 uV 800 us after a ramp to
 1.62 V at every corner. Where both loops regulate through the event (sags to 1.4 V, the sag to
 1.2 V at fast, the paused ramp at tt and fast), the peak is the 10 us supply step itself. It
-reaches vref through vg2, which lags the supply by tens of millivolts, and through the drain
-junctions of M3 and M5 to their wells on vdd, against the 2 pF on vref. Those cases miss +3 %
-and stand in the open items.
+reaches vref through vg and vg2, which lag the supply by tens of millivolts, and through the
+drain junctions of M3 and M5 to their wells on vdd. R3 and the 12 pF output filter hold these
+peaks within +3 %, at most 2.30 % after the paused ramp at tt. With 2 pF on vref they reached
+6.50 % on commit 582b64f (design notes, Output filter).
+
+Reference-good output
+~~~~~~~~~~~~~~~~~~~~~
+
+ready is a vdd-domain CMOS output that is high only while Vref can be used. It is low while pd
+is high and while the kick, the hold or the VBE loop's limit detector is asserted. It is also
+low while the error loop's output has less than about 100 to 120 mV of room above the error
+pair's tail, while the supply falls faster than about 10 mV/us, and while the divider's
+equaliser runs. The equaliser runs after every start, wake-up and hold until its timer has run
+out, and the timer counts only while the VBE loop regulates. ready therefore stays low through
+a start from zero and through the CTAT leg's recovery after an event. Once every condition has
+cleared, ready rises after a delay of about 50 us at tt, which lets Vref catch up behind R3 and
+the 12 pF filter.
+
+A fast fall of the supply sets ready low after some 50 mV of the fall, before the lag of the
+mirror gates takes Vref out of its band. On a slow fall the headroom comparator sets it low some
+90 to 150 mV of supply before Vref leaves its band, whereas the limit detector alone would fire
+only after Vref had left it (design review, DR31). A step down within the operating range that
+is faster than about 10 mV/us also sets ready low, because Vref dips in such a step as well. A
+10 us step from 1.98 to 1.62 V at fast took Vref 1.11 % below its operating point, and ready was
+low from 2.7 us into the step for 62 us. The same step from 1.8 V at tt (a dip of 0.52 %) set
+ready low for 69 us. Both steps were run on the sag bench with a sag to 1.62 V on commit e0cac77
+(E), and neither is a row.
+
+ready, same run (E). Every event bench reads, over its whole trace, the lowest Vref while ready
+is high against the operating point, and the time from the supply reaching 1.62 V, or pd
+falling, to ready rising for good. A sample next to one where ready is high counts as high. The
+descent starts at the operating point, lowers the supply at 1 mV/us to 1.0 V, holds it for
+100 us and brings it back at the same rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow
+     - fast
+     - sf_cold
+   * - lowest Vref while ready is high, every event bench and the descent (%)
+     - at least -1
+     - -0.16
+     - -0.19
+     - -0.14
+     - -0.13
+   * - ready rising after a start from a 10 us ramp, 0 C and 70 C (us)
+     - at most 1000
+     - 478, 364
+     - 615, 459
+     - 369, 284
+     - 459, 342
+   * - ready rising after pd falls, 0 C and 70 C (us)
+     - at most 1000
+     - 470, 361
+     - 606, 456
+     - 362, 282
+     - 449, 339
+   * - largest ready rising after a dip, a sag, the paused ramp and the pd events (us)
+     - at most 1000
+     - 311, 248, 56, 441
+     - 420, 276, 279, 632
+     - 228, 45, 43, 296
+     - 322, 231, 191, 470
+   * - supply on the descent at which ready falls, Vref first leaves 1 % below its operating
+       point, and the limit detector fires (V)
+     - none
+     - 1.427, 1.301, 1.231
+     - 1.471, 1.378, 1.310
+     - 1.355, 1.204, 1.103
+     - 1.536, 1.415, 1.367
+   * - ready falling above Vref leaving its band, on the descent (mV)
+     - at least 20
+     - 126
+     - 93
+     - 151
+     - 121
+
+On the way back up from the descent ready is high again before the supply reaches 1.62 V at
+every corner. The plot below shows ready at tt through a start from a 10 us ramp, a 400 us sag
+to 1.2 V and a 1 ms pd pulse, the start and the pulse at 0 C (E, same run, drawn by
+``python3 doc/plots.py``).
+
+.. image:: ready.png
 
 The model
 ---------
@@ -674,10 +781,13 @@ computed. The model is 5 % under the bench.
 Curves
 ------
 
-The curves were drawn by ``make plots`` from the CI run on commit 59b7069 and the records named
-beside them, and were not redrawn from the run above. Their transistor points of Vref over
-temperature were then read 1.2 ms after a start, 66 uV under the settled value at tt and 0 C
-(design notes, Sign-off time).
+The curves of the transistors were drawn by ``python3 doc/plots.py`` from the CI run on commit
+78e9118: rejection, noise, start-up, the supply events and ready's timing. Vref over
+temperature was drawn by ``make plots`` from the CI run on commit 59b7069 and the model records
+named beside it, and was not redrawn. It shows the block as it was then, with 2 pF on vref
+and without ready, which does not move Vref's settled value, and its transistor points were
+read 1.2 ms after a start, 66 uV under the settled value at tt and 0 C (design notes, Sign-off
+time). The mismatch histogram is from the 300-sample run named below it.
 
 Vref over temperature at each corner: the transistors (E) and the model, as simulated and with
 the resistors' coefficient (M).
@@ -714,31 +824,34 @@ Integration
 -----------
 
 The block needs vdd, vss and pd. pd is a vdd-domain input, high to stop the block, and must be
-tied to vss where the block is always on. vref is the top of R3, fed by two current mirrors, so
-its source resistance is about 2.6 MOhm at DC. It must not carry a DC load: each nanoampere
-drawn lowers Vref by about 2.6 mV. A MOS gate is the intended load, and the junction of any
-switch on vref adds its leakage.
+tied to vss where the block is always on. ready is a vdd-domain CMOS output for a logic gate on
+the block's own supply. vref is the top of R3, fed by two current mirrors, so its source
+resistance is about 2.6 MOhm at DC. It must not carry a DC load: each nanoampere drawn lowers
+Vref by about 2.6 mV. A MOS gate is the intended load, and the junction of any switch on vref
+adds its leakage.
 
 Capacitance on vref sits outside both loops, so it does not bear on their stability. It
-forms a pole with R3 (30 kHz with the 2 pF inside the block), which filters the output noise
-and slows the output's settling after a disturbance. More capacitance at the comparator is
-allowed, at the price of a slower start: Vref's last settling scales with R3 times the load.
-This follows from the topology; no bench has run with more than the 2 pF.
+forms a pole with R3 (about 5 kHz with the 12 pF inside the block), which filters the output
+noise and the supply's steps and slows the output's settling after a disturbance. R3 times the
+load adds about 17 to 25 us to the start and the wake-up at slow for each picofarad above
+10 pF (design notes, Output filter). The recovery after a 5 us pd pulse at slow takes 470 us
+of its 500 us, and with 14 pF on vref it took more than 500 us in those runs, so the
+comparator's input and its route should add well under 2 pF.
 
-From a supply ramp of 10 us, Vref is within 1 % in at most 432 us (slow, 0 C), and it
-overshoots by at most 7.5 % while the VBE loop comes up. After pd falls it is within 1 % in at
-most 435 us, with at most 7.1 % of overshoot. A supervisor should ignore its comparator for
-500 us after power-up and after every wake-up. After a dip or a sag of the supply the start-up
-cell, the hold and the divider's equaliser run again as needed: Vref is back within 1 % in at
-most 211 us and within 0.021 % 2 ms later. A step of the supply that both loops ride out
-reaches vref directly, by up to 6.5 % for 0.5 V in 10 us at tt, for some tens of microseconds
-(Open items).
+From a supply ramp of 10 us, Vref is within 1 % in at most 424 us (slow, 0 C), and it
+overshoots by at most 0.5 % while the VBE loop comes up. After pd falls it is within 1 % in at
+most 470 us, with at most 1.1 % of overshoot. A supervisor should ignore its comparator while
+ready is low, which lasts at most 632 us after the supply reaches 1.62 V or pd falls. After a
+dip or a sag of the supply the start-up cell, the hold and the divider's equaliser run again as
+needed: Vref is back within 1 % in at most 261 us and within 0.022 % 2 ms later. A step of the
+supply that both loops ride out reaches vref through the output filter, by up to 2.3 % for
+0.5 V in 10 us at tt, for some tens of microseconds.
 
 The block should sit beside the supervisor's comparator, with vref as a short route over
 ground and away from switching nets. Because of the 2.6 MOhm source, 1 fF of coupling from a
-1.8 V edge moves vref by about 0.9 mV, which decays with R3 and the load (about 5 us with
-2 pF). The comparator's input pair should be of a size whose gate leakage stays in the
-picoamperes at 70 C, and its kickback should be small against the 2 pF.
+1.8 V edge moves vref by about 0.15 mV, which decays with R3 and the load (about 32 us with
+12 pF). The comparator's input pair should be of a size whose gate leakage stays in the
+picoamperes at 70 C, and its kickback should be small against the 12 pF.
 
 Drawn cells
 -----------
@@ -784,12 +897,15 @@ nfet's replica (8) and the hold's string (26).
 Open items
 ----------
 
-Two rows of the project's own are missed and stand in ``signoff/pending``. Vref peaks 4.68 %
-above its operating point after a 400 us sag to 1.2 V at fast and 3.06 to 4.27 % after a sag to
-1.4 V at tt, slow and fast, and 6.50 % at tt and 4.87 % at fast after the ramp paused at
-1.3 V steps on to vdd (at most 3 %), in the CI run on commit 582b64f. Neither loop reaches its
-limit in these cases, and the peak is the supply step itself. Three capacitors from the mirror
-gates to vdd were tried (design notes), and none met the row.
+Every row is met in the CI run on commit 78e9118, and one planted fault, ready_without_hold,
+stands in ``signoff/pending``, beside a note on the missed 0.4 % stretch of sigma/mean
+(Results). The fault drops the hold from ready's inputs, and no bench can catch it,
+because every hold empties the equaliser's timer, so the equaliser enable, also an input of
+ready, rises within about a microsecond of the hold and stays high until long after the hold
+has fallen.
+
+The brown-out comparator, the layout of the whole block, a lower mismatch spread (the 0.4 %
+stretch) and headroom down to a 1.50 V supply are later steps.
 
 A start from a 10 ms supply ramp, recorded outside CI on commit 59b7069, now meets its
 2 ms figures at tt, slow and fast (Records of the long runs).

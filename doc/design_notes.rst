@@ -199,9 +199,9 @@ below. Power-down pulls drive to vss through a switch of its own.
 
 The start-up overshoot of about 12 % came from the same amplifier. Its output slews at the
 pair's current, about 5 mV/us on 10 pF, and vg2 (the gates of M4, M5 and the diode unit,
-against the degenerated diode unit) and vr2 (R2 against the pair's gates) follow the output current about 10 us late,
-so drive runs some 50 mV past its final value before vr2 reaches vdiv, and the CTAT current
-overshoots by about a third. Start-up runs of the whole reference at slow, 0 C:
+against the degenerated diode unit) and vr2 (R2 against the pair's gates) follow the output
+current about 10 us late, so drive runs some 50 mV past its final value before vr2 reaches
+vdiv, and the CTAT current overshoots by about a third. Start-up runs of the whole reference at slow, 0 C:
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +248,129 @@ vref, through vg2 lagging the supply by about 50 mV and through the drain juncti
 M5 to their wells on vdd, against 2 pF and a 2.6 MOhm source. Three capacitors from the gates
 to vdd were tried on the paused ramp at typical: 2 pF from vg2 (6.3 %), 5 pF from vg2 (4.8 %,
 with the VBE loop's phase margin down to 46 degrees at fast, 70 C) and 2 pF from each of vg and
-vg2 (5.2 %). None reached 3 %, and none was kept.
+vg2 (5.2 %). None reached 3 %, and none was kept. A larger output capacitor did (Output
+filter).
+
+Output filter
+-------------
+
+The peaks after a sag to 1.4 V and after the paused ramp came from the 10 us supply step
+itself: vg lags the supply by about 28 mV and vg2 by about 40 mV at tt, and R3 against 2 pF
+(5.3 us) passed that almost in full. gm_load is now 12 pF, eight 27.2 um squares of MIM, which
+will sit over the resistor arrays. The capacitance was chosen from ``signoff sim`` runs of the
+whole reference on commit 9519aaf with only gm_load changed (the three drawn cells extracted,
+the other cells as schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - load
+     - start-up at slow, 0 C (us)
+     - recovery after a 5 us pd pulse at slow (us)
+     - paused ramp peak at tt, fast (%)
+     - sag to 1.2 V peak at fast (%)
+     - rejection at 100 kHz at fast (dB)
+   * - 2 pF
+     - 432
+     - 435
+     - 6.50, 4.87
+     - 4.68
+     - 26.1
+   * - 10 pF
+     - 397
+     - 438
+     - 2.60, 2.13
+     - 1.78
+     - 39.1
+   * - 12 pF
+     - 421
+     - 469
+     - 2.24, 1.85
+     - 1.47
+     - 40.6
+   * - 13 pF
+     - 439
+     - 487
+     - 2.09, 1.75
+     - 1.34
+     - 41.3
+   * - 14 pF
+     - 461
+     - 508
+     - 1.96, 1.65
+     - 1.23
+     - 41.9
+   * - 16 pF
+     - 512
+     - 550
+     - 1.74, 1.49
+     - 1.03
+     - 43.1
+
+10 pF misses 40 dB at 100 kHz at fast, and from 14 pF the 5 us pd pulse at slow misses its
+500 us. The start and the wake-up at slow are set by the VBE amplifier's drive slewing at about
+2.2 mV/us on its 15 pF, and R3 times the load adds 17 to 25 us for each picofarad above 10 pF.
+Every internal node of the start is the same at 2, 12 and 16 pF, so the load only filters the
+output.
+
+Reference-good output
+---------------------
+
+ready is high only while Vref can be used. gm_ready forms it as a nor of pd, the kick, the
+hold, the VBE loop's limit detector, a headroom comparator on the error loop, a supply-fall
+detector and the divider's equaliser enable, followed by a release delay. Any input empties the
+delay's capacitor at once, and ready rises some tens of microseconds after the last input has
+cleared.
+
+The equaliser enable covers both the start and every later event. The hold empties the
+equaliser's timer, so enable rises within about a microsecond of any hold, and the timer counts
+again only while the VBE amplifier's pair is balanced, that is once the CTAT leg regulates
+again. ready therefore stays low through the CTAT leg's recovery from below after a hold, which
+a fixed delay after the hold would have had to cover at every corner. The hold's own input to
+the nor is covered in the same way, so a planted fault that drops it from ready is not caught
+by any bench (Open items of the datasheet).
+
+The limit detector fires too late on a falling supply. On a descent at 1 mV/us Vref left its
+1 % band at 1.397 V at slow and 1.432 V at sf_cold, while the limit fired at 1.309 V and
+1.367 V (DR31), because the error loop runs out of room first: vg reaches the error pair's
+tail, and the pair's output side leaves saturation. In the same descent run here on 9519aaf,
+Vref was 1 % low with vg 30 to 53 mV above the tail at the four corners.
+A follower from ve1 at the pair's own current density now stands in for the tail, which lies
+inside the drawn amplifier, and a comparator with a 4:1 pair and a 1:4 load flags vg within
+about ln(16) thermal voltages of it. In a .op at slow the replica sat 3.5 mV above the real
+tail, and on the descent at sf_cold ready fell at 1.536 V, with vg about 120 mV above the tail.
+
+A 10 us step down of the supply makes Vref dip before either detector sees anything, because
+the mirror gates lag the supply as they do on the way up. With the first gm_ready, which had
+no fall detector, in a sag from 1.8 to 1.4 V at tt,
+where Vref settles 0.18 % low, Vref dipped 1.86 % below its operating point for about 30 us,
+and the headroom comparator, with a few nanoamperes of tail, fired only 8.5 us after the supply
+had arrived. In a 10 us dip to 0 V at fast ready followed the supply down and was still high
+with vdd at 0.7 V and Vref 4 % low. A capacitor from vdd now pulls a diode node down with a
+supply that falls faster than about 10 mV/us, and a mirror on that node lets ready fall after
+some 50 mV of a fast fall. A descent at 1 mV/us stays under the detector's rate and is judged
+by the headroom comparator alone.
+
+Design failures on the way:
+
+- The first comparator had four 4 by 4 um pfets on vg. That capacitance slowed vg against the
+  supply: at fast the rejection fell from 69.6 to 63.3 dB at 100 Hz and from 40.6 to 38.4 dB
+  at 100 kHz, and the peak after a sag to 1.2 V rose from 1.47 to 2.85 %. The pair is now
+  1 by 1 um devices.
+- A single 0.42 by 20 um nfet as the follower's sink stopped the .op at slow (singular matrix
+  at that device, with gmin and source stepping both failing). Two 1 by 20 um nfets in series
+  sink the same current.
+- With steps of up to 5 us the descent at sf_cold ran away at one time point: the hold node
+  went to -3.4 V and then to -6 kV, a false root of the kit's resistor model, and the supply
+  drew 1.1 mA. With 2 us steps, with gear integration or with the Sparse solver the same run
+  is sound; the descent bench runs with 2 us steps.
+- The release delay first charged 0.3 pF from a single 1 by 4 um pfet on pbias, which gave
+  about 15 nA at full VSD instead of the 5 nA of its mirror ratio, so ready rose 15 us after
+  the last input cleared. Two such pfets in series and 0.5 pF give about 50 us at tt (ready
+  rose 54 us after the supply came back from a sag to 1.4 V).
+- The first post read ready as high wherever it was above half the supply, which at zero
+  supply counted the rounding noise of two zero voltages as high. ready is now read high only
+  above 50 mV as well.
 
 Benches
 -------
@@ -535,6 +657,20 @@ schematic with gm_core, gm_ota_err and gm_outmirror extracted.
 wake_vdiv is not in the datasheet of 59b7069 at every corner. It was at most 0.13 mV there and is
 0.119 mV now. The drawn cells' own rows (Vref with one cell extracted and the others as
 schematics) read 598.34 to 600.15 mV on 582b64f. Their figures on 59b7069 were not recorded.
+
+The reference-good output added the descent bench, four runs of about 2 minutes with steps of
+at most 2 us, and two planted faults. A reltol of 1e-4 in the event benches cut their time by
+about a third with every figure within 1 us and 0.01 % of Vref, but with steps of up to 10 us
+the sag to 1.2 V at sf_cold then ended in a false state (vdiv 1.2 V away from ve1/2, ready low)
+in the CI run on 5b7e60a. With 2 us steps it was sound and the saving was gone, so the event
+benches keep a reltol of 1e-5.
+
+The CI run on 78e9118 then took 173 minutes of user CPU time, 146.5 of them in the rows'
+benches, which had taken 111 minutes in a whole sign-off run of the same circuit two hours
+earlier on the same machine. The op bench now allows steps of up to 10 us once the start is
+over. At tt, at slow and in one mismatch sample its figures agreed within 1 uV with the old
+bench, in 80 % of the time. The CPU time stays in the open items until a CI run shows it under
+150 minutes.
 
 Layout
 ------

@@ -7,12 +7,15 @@ figures they quoted were then checked on single kit devices in ngspice. A second
 plan and the specification added DR11. A review of the first whole circuit, which simulated
 supply events and crossings on it, added DR12 to DR17. A review of the signed-off block with its
 core drawn added DR18 to DR21 and DR27 to DR28, and a review of the plan for the sags, paused
-ramps and power-down added DR22 to DR26. Every finding below was accepted.
+ramps and power-down added DR22 to DR26, and a review of the landed power-down and hold circuit,
+which simulated sags, a paused ramp and a slow descent on it, added DR29 to DR31. Every finding
+below was accepted.
 
 The last column names the bench, test or run that covers each finding, with its result. Unless
 a row names another run, the figures of DR1 to DR17 come from ``signoff run
-signoff/gainmatch.toml`` on commit 50d3988, and those of DR18 to DR28 from the same command in
-the CI run on commit 59b7069, both with the three drawn cells extracted.
+signoff/gainmatch.toml`` on commit 50d3988, those of DR18 to DR28 from the same command in
+the CI run on commit 59b7069, and those of DR29 to DR31 from the CI run on commit 5b7e60a, all
+with the three drawn cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -217,8 +220,8 @@ the CI run on commit 59b7069, both with the three drawn cells extracted.
        to vss, because from vss it slewed 0.45 V before the output stage conducted.
      - windup_peak as in DR18; gain_vbe at least 62.5 dB and pm_vbe at least 68.8 deg;
        psrr_margin at least 57.4 dB. The peak after a 1.4 V sag, after a sag to 1.2 V at fast and
-       after the paused ramp, where neither loop reaches its limit, is the supply step itself
-       and misses 3 % (sag_peak, pause_peak, listed in signoff/pending with three attempts).
+       after the paused ramp, where neither loop reaches its limit, is the supply step itself;
+       it missed 3 % with 2 pF on vref and is met with the output filter of DR29.
    * - DR23
      - Power-down as planned leaves the VBE output nfet on, and a minimum-length switch on vg
        leaks nanoamps at fast and 70 C.
@@ -263,4 +266,38 @@ the CI run on commit 59b7069, both with the three drawn cells extracted.
        does the tc bench where it starts from zero, since it stalled once the same way at sf_cold
        and 60 C.
      - make ramp at tt, slow and fast, recorded with CPU times in Records of the long runs.
-
+   * - DR29
+     - The peaks after a sag to 1.4 V and after the paused ramp come from the lag of both mirror
+       gates in a 10 us supply step (vg by about 28 mV, vg2 by about 40 mV at tt), which R3
+       against 2 pF (5.3 us) passes almost in full. The same path leaves about 26 dB of
+       rejection at 10 and 100 kHz.
+     - serious
+     - gm_load grows to 12 pF of MIM (Output filter in the design notes). The psrr bench prints
+       the rejection at 10 kHz and 100 kHz.
+     - sag_peak at most 1.73 % and pause_peak at most 2.30 % (both limits +3 %,
+       no longer pending); psrr_100khz_filter at least 40.4 dB (limit 40) and 32.7 dB or
+       more at 10 kHz; startup_settle at most 424 us; every start, wake, stability and
+       noise row met.
+   * - DR30
+     - During a sag that leaves the core running, the hold and the limit detector cycle and
+       Vref sits 23 to 27 % low, and nothing flags it. A brown-out comparator that shared this
+       reference would report a good supply down to about 1.17 V.
+     - serious (blocking for the brown-out comparator)
+     - An output ready, low while pd, the kick, the hold or either loop's limit is asserted,
+       while the supply falls fast, and while the equaliser runs after a start, a wake-up or a
+       hold, with a release delay (gm_ready).
+     - The lowest Vref while ready is high, in every event bench at every corner, is at most
+       0.19 % below the operating point (rows start_ready, dip_ready, sag_ready,
+       pause_ready, wake_ready, pd_events_ready, descent_ready, limit -1 %); ready rises at most
+       632 us after the supply reaches 1.62 V or pd falls (limit 1000). The planted
+       fault that drops the hold from ready is not caught, because the equaliser enable covers
+       every hold (signoff/pending).
+   * - DR31
+     - On a supply falling at 1 mV/us the limit detector fires 60 to 90 mV of supply after Vref
+       has left its 1 % band, because the error loop runs out of room first.
+     - serious
+     - The error loop gets a detector of its own: a comparator between vg and a replica of the
+       error pair's tail, a follower from ve1 at the pair's current density.
+     - The descent bench at every corner: ready falls 93 to 151 mV of
+       supply before Vref leaves its band (descent_margin, limit 20 mV). The planted fault that
+       drops the comparator from ready is caught by descent_margin.

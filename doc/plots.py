@@ -1,7 +1,7 @@
 """Draws the datasheet's curves from the run folders of a sign-off run, of make
-mismatch and of make model.
+mismatch and of make model, or only the curves named after RUNS.
 
-    signoff run signoff/gainmatch.toml && make mismatch model && python3 doc/plots.py [RUNS]
+    signoff run signoff/gainmatch.toml && make mismatch model && python3 doc/plots.py [RUNS [CURVE ...]]
 """
 
 import sys
@@ -217,7 +217,7 @@ def ready_plot(runs, target):
     events = [
         ("startup", "tt_temp_0", "start from a 10 us ramp", (0, 800e-6)),
         ("supply_sag", "tt_sag_1.2", "400 us sag to 1.2 V", (50e-6, 850e-6)),
-        ("powerdown", "tt_temp_0", "1 ms pd pulse", (50e-6, 1550e-6)),
+        ("powerdown", "tt_temp_0", "1 ms pd pulse", (50e-6, 1800e-6)),
     ]
     figure, axes = plt.subplots(2, 3, figsize=(8, 4.2), dpi=100, sharex="col", gridspec_kw={"height_ratios": [2, 1]})
     for column, (bench, name, title, (start, stop)) in enumerate(events):
@@ -243,24 +243,31 @@ def ready_plot(runs, target):
     handles = [Line2D([], [], color=color, linestyle=style, label=label) for color, style, label in
                [("C7", "-", "vdd"), ("C2", "-", "ready"), ("C3", "--", "pd")]]
     handles.append(Patch(color="grey", alpha=0.3, linewidth=0, label="1 % of the operating point"))
-    axes[1, 2].legend(handles=handles, fontsize=7, loc="center right")
+    axes[1, 1].legend(handles=handles, fontsize=6, loc="center")
     figure.tight_layout()
     figure.savefig(target)
 
 
-def main(runs):
-    temperature_plot(runs, MODEL, "doc/vref_temperature.png")
-    mismatch_plot(MISMATCH, MODEL, "doc/mismatch.png")
-    startup_plot(runs, "doc/startup.png")
-    rejection_plot(runs, "doc/psrr.png")
-    noise_plot(runs, "doc/noise.png")
-    supply_events_plot(runs, "doc/supply_events.png")
-    event_plot(runs, "doc/events.png")
-    ready_plot(runs, "doc/ready.png")
+def main(runs, names):
+    curves = {
+        "vref_temperature": lambda target: temperature_plot(runs, MODEL, target),
+        "mismatch": lambda target: mismatch_plot(MISMATCH, MODEL, target),
+        "startup": lambda target: startup_plot(runs, target),
+        "psrr": lambda target: rejection_plot(runs, target),
+        "noise": lambda target: noise_plot(runs, target),
+        "supply_events": lambda target: supply_events_plot(runs, target),
+        "events": lambda target: event_plot(runs, target),
+        "ready": lambda target: ready_plot(runs, target),
+    }
+    unknown = set(names) - set(curves)
+    if unknown:
+        raise MeasurementError(f"no curve named {', '.join(sorted(unknown))}")
+    for name in names or curves:
+        curves[name](f"doc/{name}.png")
 
 
 if __name__ == "__main__":
     try:
-        main(Path(sys.argv[1]) if len(sys.argv) > 1 else RUNS)
+        main(Path(sys.argv[1]) if len(sys.argv) > 1 else RUNS, sys.argv[2:])
     except MeasurementError as error:
         sys.exit(f"plots: {error}")

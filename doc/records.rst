@@ -9,9 +9,10 @@ Crossings
 ---------
 
 ``make crossings`` ran op, psrr, stb_core, stb_vbe and startup at each crossing of the
-specification's ranges, on commit 52fe798. The stability and start-up benches run at 0 C and
+specification's ranges, on commit 5b7e60a. The stability and start-up benches run at 0 C and
 70 C at every crossing, and their two figures are given in that order. The start-up figure is
-the time to 1 % from a 10 us supply ramp.
+the time to 1 % from a 10 us supply ramp, and ready's figure the time from the supply reaching
+1.62 V to ready rising.
 
 .. list-table::
    :header-rows: 1
@@ -19,83 +20,97 @@ the time to 1 % from a 10 us supply ramp.
    * - crossing
      - Vref (mV)
      - supply current (uA)
-     - rejection at 100 Hz (dB)
+     - rejection at 100 Hz and 100 kHz (dB)
      - error loop phase margin (deg)
      - error loop gain (dB)
      - VBE loop phase margin (deg)
      - start-up (us)
+     - ready rising (us)
    * - ss, low R and C, 1.62 V, 0 C
-     - 600.25
-     - 1.404
-     - 58.4
-     - 61.0, 61.0
-     - 37.7, 38.9
-     - 65.5, 63.2
-     - 199.6, 151.5
-   * - ff, low R and C, 1.62 V, 70 C
-     - 598.04
-     - 1.546
-     - 69.3
+     - 599.83
+     - 1.488
+     - 58.1, 40.2
      - 61.1, 61.1
      - 37.6, 38.9
-     - 64.9, 62.0
-     - 188.1, 140.1
+     - 72.5, 70.6
+     - 286.2, 184.2
+     - 376, 281
+   * - ff, low R and C, 1.62 V, 70 C
+     - 598.32
+     - 1.650
+     - 68.3, 40.2
+     - no figure, 61.2
+     - no figure, 38.9
+     - 71.6, 69.0
+     - 238.9, 183.0
+     - 352, 264
    * - ff, high R and C, 1.62 V, 70 C
-     - 597.82
-     - 1.143
-     - 66.9
+     - 598.10
+     - 1.224
+     - 65.8, 41.9
      - 61.9, 62.1
      - 37.6, 38.7
-     - 69.2, 66.2
-     - 293.2, 213.7
+     - 74.7, 72.3
+     - 428.7, 354.4
+     - 578, 433
    * - sf, 1.62 V, 0 C (the sf_cold corner of sign-off)
-     - 599.17
-     - 1.192
-     - 57.5
-     - 61.4, 61.5
+     - 598.72
+     - 1.262
+     - 57.3, 41.4
+     - 61.5, 61.6
      - 36.5, 38.5
-     - 68.1, 66.0
-     - 247.4, 186.0
+     - 74.6, 72.9
+     - 314.8, 236.6
+     - 459, 342
    * - fs, 1.62 V, 0 C
-     - 600.04
-     - 1.192
-     - 67.9
-     - 61.6, 61.7
+     - 599.77
+     - 1.270
+     - 66.6, 41.5
+     - 61.6, 61.8
      - 38.1, 38.9
-     - 66.1, 63.4
-     - 243.0, 180.5
+     - 72.1, 70.1
+     - 338.8, 281.0
+     - 487, 365
    * - sf, 1.98 V, 70 C
-     - 597.81
-     - 1.324
-     - 61.9
-     - 61.0, 61.2
+     - 597.98
+     - 1.398
+     - 61.4, 41.6
+     - 61.1, 61.2
      - 38.8, 39.3
-     - 67.7, 65.6
-     - 233.4, 179.4
+     - 74.2, 72.7
+     - 297.0, 226.4
+     - 477, 367
    * - fs, 1.98 V, 70 C
-     - 597.90
-     - 1.322
-     - 69.1
+     - 598.19
+     - 1.418
+     - 67.7, 41.4
      - 61.2, 61.4
      - 38.9, 39.4
-     - 65.8, 63.2
-     - 232.0, 173.7
+     - 71.8, 69.9
+     - 323.3, 272.5
+     - 509, 391
    * - ss, high R and C, 1.62 V, 70 C
-     - 598.78
-     - 1.144
-     - 63.6
-     - 61.8, 62.0
+     - 599.01
+     - 1.208
+     - 62.8, 42.1
+     - 61.9, 62.0
      - 37.6, 38.7
-     - 70.1, 67.8
-     - 314.6, 234.6
+     - 76.1, 74.3
+     - 424.0, 328.1
+     - 615, 459
 
-Every crossing starts and meets the rows of the specification, the sf crossing at 1.98 V and
-0 C included (vdiv within 0.37 mV of ve1/2 at 500 us). On commit fec42d4, with the longer
-midpoint switch in the divider, that case settled 0.84 mV under its .op value and the start-up
-bench gave no figure. The supply current of 1.546 uA at ff with low R at 1.62 V and 70 C is
-above the 1.5 uA that the specification sets at tt, 1.8 V and 27 C only. The headroom margins
-stay at least 210 mV (vg above the error pair's source), 287 mV (VBE tail) and 223 mV (VBE
-output nfet), all at sf and 0 C.
+One run failed. At ff with low R and C, 1.62 V and 0 C, the .op of the stb_core bench landed on
+a state with no core current (vref 41 uV, the equaliser on), so the bench gave neither phase
+margin nor loop gain there. The op and start-up benches, which start from a supply ramp, run
+normally at the same crossing, and the same bench at 70 C does too. On commit 52fe798, before
+gm_ready and the larger load, that .op found the running core.
+
+Every other run meets its rows. The supply current of 1.650 uA at ff with low R at 1.62 V and
+70 C is above the 1.5 uA that the specification sets at tt, 1.8 V and 27 C only. The headroom
+margins stay at least 210 mV (vg above the error pair's source), 287 mV (VBE tail) and 228 mV
+(VBE output nfet), all at sf and 0 C, and vdiv is within 0.46 mV of ve1/2 500 us after every
+start. Through every start the lowest Vref while ready is high is 0.22 % below the operating
+point.
 
 Mismatch
 --------
