@@ -133,7 +133,7 @@ time).
      - E, op
    * - sigma/mean of Vref
      - at most 0.6 %, stretch 0.4 %
-     - 0.407 % (30 samples, stretch missed), 0.372 % (300 samples), 0.366 % (model)
+     - 0.407 % (30 samples, stretch missed), 0.371 % (300 samples), 0.366 % (model)
      - not run
      - not run
      - not run
@@ -221,8 +221,8 @@ leaves silent in ngspice (0.95 uV/rtHz without it). The 30 fixed-seed mismatch s
 values when gm_ready and the larger load entered the netlist, because every added instance
 shifts the kit's per-instance draws of the later ones. They give 0.407 %, which misses the
 0.4 % stretch (0.374 % on commit 582b64f, before those cells). The 300-sample figure is from
-commit 52fe798 (R). The other crossings of the ranges were run once outside CI on commit
-5b7e60a (Records of the long runs, crossings).
+commit e877953 (R). The other crossings of the ranges were run once outside CI on commit
+e877953 (Records of the long runs, crossings).
 
 Rows of the project's own, same run (E):
 
@@ -787,14 +787,14 @@ temperature was drawn by ``make plots`` from the CI run on commit 59b7069 and th
 named beside it, and was not redrawn. It shows the block as it was then, with 2 pF on vref
 and without ready, which does not move Vref's settled value, and its transistor points were
 read 1.2 ms after a start, 66 uV under the settled value at tt and 0 C (design notes, Sign-off
-time). The mismatch histogram is from the 300-sample run named below it.
+time). The mismatch histogram is from the 300-sample run named below it, drawn by ``python3 doc/plots.py``.
 
 Vref over temperature at each corner: the transistors (E) and the model, as simulated and with
 the resistors' coefficient (M).
 
 .. image:: vref_temperature.png
 
-The 300-sample run at tt on commit 52fe798 (R) and the model's sigma (M).
+The 300-sample run at tt on commit e877953 (R) and the model's sigma on the same commit (M, 0.367 %).
 
 .. image:: mismatch.png
 

@@ -2,14 +2,16 @@ Records of the long runs
 ========================
 
 These runs are too long or too many for CI. Each is a make target, run on the commit named
-with it (52fe798 and 50d3988 hold the same circuits; 50d3988 changed only the model bench), with gm_core, gm_ota_err and gm_outmirror extracted from their layouts (C only)
-and the other cells as schematics. Failures are recorded as they came out.
+with it, with gm_core, gm_ota_err and gm_outmirror extracted from their layouts (C only) and
+the other cells as schematics. The runs on e877953 have gm_ready and the 12 pF load; earlier
+runs are kept where they show what changed (52fe798 and 50d3988 hold the same circuits, and
+50d3988 changed only the model bench). Failures are recorded as they came out.
 
 Crossings
 ---------
 
 ``make crossings`` ran op, psrr, stb_core, stb_vbe and startup at each crossing of the
-specification's ranges, on commit 5b7e60a. The stability and start-up benches run at 0 C and
+specification's ranges, on commit e877953. The stability and start-up benches run at 0 C and
 70 C at every crossing, and their two figures are given in that order. The start-up figure is
 the time to 1 % from a 10 us supply ramp, and ready's figure the time from the supply reaching
 1.62 V to ready rising.
@@ -33,7 +35,7 @@ the time to 1 % from a 10 us supply ramp, and ready's figure the time from the s
      - 61.1, 61.1
      - 37.6, 38.9
      - 72.5, 70.6
-     - 286.2, 184.2
+     - 286.2, 184.3
      - 376, 281
    * - ff, low R and C, 1.62 V, 70 C
      - 598.32
@@ -42,14 +44,14 @@ the time to 1 % from a 10 us supply ramp, and ready's figure the time from the s
      - no figure, 61.2
      - no figure, 38.9
      - 71.6, 69.0
-     - 238.9, 183.0
+     - 239.0, 183.0
      - 352, 264
    * - ff, high R and C, 1.62 V, 70 C
      - 598.10
      - 1.224
      - 65.8, 41.9
-     - 61.9, 62.1
-     - 37.6, 38.7
+     - no figure, 62.1
+     - no figure, 38.7
      - 74.7, 72.3
      - 428.7, 354.4
      - 578, 433
@@ -69,7 +71,7 @@ the time to 1 % from a 10 us supply ramp, and ready's figure the time from the s
      - 61.6, 61.8
      - 38.1, 38.9
      - 72.1, 70.1
-     - 338.8, 281.0
+     - 338.7, 281.0
      - 487, 365
    * - sf, 1.98 V, 70 C
      - 597.98
@@ -78,8 +80,8 @@ the time to 1 % from a 10 us supply ramp, and ready's figure the time from the s
      - 61.1, 61.2
      - 38.8, 39.3
      - 74.2, 72.7
-     - 297.0, 226.4
-     - 477, 367
+     - 297.1, 226.5
+     - 478, 367
    * - fs, 1.98 V, 70 C
      - 598.19
      - 1.418
@@ -87,7 +89,7 @@ the time to 1 % from a 10 us supply ramp, and ready's figure the time from the s
      - 61.2, 61.4
      - 38.9, 39.4
      - 71.8, 69.9
-     - 323.3, 272.5
+     - 323.3, 272.4
      - 509, 391
    * - ss, high R and C, 1.62 V, 70 C
      - 599.01
@@ -99,11 +101,15 @@ the time to 1 % from a 10 us supply ramp, and ready's figure the time from the s
      - 424.0, 328.1
      - 615, 459
 
-One run failed. At ff with low R and C, 1.62 V and 0 C, the .op of the stb_core bench landed on
-a state with no core current (vref 41 uV, the equaliser on), so the bench gave neither phase
+Two runs failed. At ff with low R and C, 1.62 V and 0 C, the .op of the stb_core bench landed
+on a state with no core current (vref 41 uV, the equaliser on), so the bench gave neither phase
 margin nor loop gain there. The op and start-up benches, which start from a supply ramp, run
 normally at the same crossing, and the same bench at 70 C does too. On commit 52fe798, before
-gm_ready and the larger load, that .op found the running core.
+gm_ready and the larger load, that .op found the running core, and it fails the same way on
+5b7e60a. At ff with high R and C, 1.62 V and 0 C, the stb_core run did not finish within its
+3 minutes, because this make crossings shared the 8 cores with a CI run and make mismatch,
+about 20 threads in all. The same bench on 5b7e60a, with fewer runs beside it, gave 61.9 deg and
+37.6 dB there.
 
 Every other run meets its rows. The supply current of 1.650 uA at ff with low R at 1.62 V and
 70 C is above the 1.5 uA that the specification sets at tt, 1.8 V and 27 C only. The headroom
@@ -116,8 +122,9 @@ Mismatch
 --------
 
 ``make mismatch`` ran the op bench at tt with 300 fixed-seed mismatch samples (seeds 1 to 300,
-signoff's sample numbering), on commit fec42d4 and again on commit 52fe798. Every sample gave
-a figure from the settled end of its transient.
+signoff's sample numbering), on commit fec42d4, again on commit 52fe798, and on commit e877953
+with gm_ready and the 12 pF load. Every sample gave a figure from the settled end of its
+transient.
 
 .. list-table::
    :header-rows: 1
@@ -140,6 +147,12 @@ a figure from the settled end of its transient.
      - 594.031, 607.423
      - 0.372 %
      - 0.345 to 0.405 %
+   * - e877953
+     - 300
+     - 600.133
+     - 593.618, 606.807
+     - 0.371 %
+     - 0.344 to 0.404 %
 
 The kit draws mismatch per instance in the order of the netlist. 52fe798 adds two devices to
 the divider, which is placed before the VBE amplifier and the output mirror, so every later
@@ -148,18 +161,20 @@ than the same samples twice. Run once more on the old divider, the first 64 samp
 1 to 64 moved by up to 5.4 mV each while their sigma/mean stayed at 0.32 %. Pooled, the two
 runs give 0.361 % (95 % interval 0.341 to 0.382 %, arithmetic on the two records), beside
 the model's 0.366 %. The second run alone does not show the 0.4 % stretch row, whose
-bound its interval crosses.
+bound its interval crosses. gm_ready and the larger load shift the draws once more, so the run
+on e877953 is a third independent set; it gives 0.371 % beside the model's 0.367 % on the same
+commit.
 
 .. image:: mismatch.png
 
 Start from a 10 ms supply ramp
 ------------------------------
 
-``make ramp`` ran the supply_ramp bench at tt, slow and fast on commit 59b7069, with the
-limit detector, the hold and the bench's transient vntol of 0.1 mV in place, and earlier runs
-are kept below. The figures are taken 2 ms after the ramp ends, against the .op value. Each run
-is one ngspice thread. Its time is the run's wall time on 8 cores with the three runs and three
-model_tc runs at once.
+``make ramp`` ran the supply_ramp bench at tt, slow and fast on commit e877953, with gm_ready
+and the 12 pF load, and earlier runs on 59b7069 and before are kept below. The figures are
+taken 2 ms after the ramp ends, against the .op value, and ready's figures over the whole
+trace. Each run is one ngspice thread. Its time is the run's wall time on 8 cores; the e877953
+runs shared them with a CI run, make crossings and make mismatch, about 20 threads in all.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +182,21 @@ model_tc runs at once.
    * - corner
      - result
      - time
+   * - tt (e877953)
+     - met: Vref within 1 % as the ramp ends, 0.00002 % off 2 ms later, vdiv within 0.001 mV,
+       peak 0.03 % above the operating point; ready high before the supply reached 1.62 V,
+       and never while Vref was more than 0.00002 % below its operating point
+     - 1430 s
+   * - slow (e877953)
+     - met: Vref within 1 % as the ramp ends, 0.0099 % off 2 ms later (at most 0.1 %), vdiv
+       0.060 mV off ve1/2 (at most 1 mV), peak 0.04 %; ready high before the supply reached
+       1.62 V, and only while Vref was above its operating point
+     - 1441 s
+   * - fast (e877953)
+     - met: Vref within 1 % as the ramp ends, 0.00008 % off 2 ms later, vdiv within 0.001 mV,
+       peak 0.02 %; ready high before the supply reached 1.62 V, and never while Vref was more
+       than 0.0043 % below its operating point
+     - 1427 s
    * - tt (59b7069)
      - met: Vref within 1 % as the ramp ends, 0.00002 % off 2 ms later, vdiv within 0.001 mV,
        peak 0.02 % above the operating point

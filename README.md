@@ -62,7 +62,8 @@ at every corner.
 
 The 30 samples drew new values when gm_ready and the larger load entered the netlist, because
 every added instance shifts the draws of the later ones; the reference without them gave
-0.374 % on 582b64f. `make mismatch` gives the 300-sample figure (Records of the long runs).
+0.374 % on 582b64f. `make mismatch` on e877953 gives 0.371 % over 300 samples (95 % interval 0.344 to
+0.404 %, Records of the long runs).
 
 Rows of the project's own on supply events, power-down and the reference-good output, same run:
 
@@ -153,7 +154,9 @@ wall time and the CPU time of the whole job. The CI run named above took 1756 s 
 and 10392 s (173 minutes) of user CPU time on 8 cores, over the 150 minutes that a machine
 with 2 cores can give CI (signoff/pending). The same benches ran about a third slower in it
 than in a whole sign-off run here two hours earlier, whose rows took 111 CPU minutes against
-146.5; the op bench alone took 33.8 minutes there and 45.5 here. The CPU time of each bench in
+146.5; the op bench alone took 33.8 minutes there and 45.5 here. A later CI run on 6bdcd90,
+which shared the machine with make mismatch and make crossings, passed in 3962 s and 194 CPU
+minutes. The CPU time of each bench in
 the CI run, summed over its runs (`python3 doc/bench_times.py` on the run's folder; each
 ngspice run is one thread):
 
