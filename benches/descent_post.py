@@ -7,9 +7,7 @@ import numpy as np
 # signoff starts posts as scripts from the project root, so the package is not on the path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gainmatch.measure import (
-    MeasurementError, event_instant, lowest_while_ready, read_log_value, read_wrdata, ready_high, ready_rise,
-)
+from gainmatch.measure import MeasurementError, read_log_value, read_wrdata, ready_high, trace_ready_figures
 
 
 def supply_at_first(time, vdd, mask, label):
@@ -36,8 +34,8 @@ def main():
     print(f"band_v = {band:.4g}")
     print(f"limit_v = {fired:.4g}")
     print(f"ready_margin_mv = {(ready_fall - band) * 1e3:.4g}")
-    print(f"ready_vref_pct = {lowest_while_ready(vref, ready, vdd, final) * 100:.4g}")
-    print(f"ready_rise_us = {ready_rise(time, ready, vdd, event_instant(time, supply, vdd, pd)) * 1e6:.4g}")
+    for name, value in trace_ready_figures(time, vref, supply, vdd, ready, pd, final).items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

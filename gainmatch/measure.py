@@ -271,6 +271,10 @@ def ready_figures(path, final):
     """The lowest Vref while ready is high, in %, and the rise of ready after the event, in us,
     from a trace of vref, the supply source, the block's supply, ready and pd."""
     time, (vref, supply, vdd, ready, pd) = read_wrdata(path, vectors=5)
+    return trace_ready_figures(time, vref, supply, vdd, ready, pd, final)
+
+
+def trace_ready_figures(time, vref, supply, vdd, ready, pd, final):
     return {
         "ready_vref_pct": lowest_while_ready(vref, ready, vdd, final) * 100,
         "ready_rise_us": ready_rise(time, ready, vdd, event_instant(time, supply, vdd, pd)) * 1e6,
