@@ -5,6 +5,7 @@
 * reaches the error pair's tail, the output side of the pair leaves saturation and
 * Vref falls with nothing else asserted. A follower from ve1 at the pair's own
 * current density stands in for the tail, which lies inside the amplifier.
+* the pair's l=20, and w=2 for the pair's current density at the sink's 5 na
 xmrf vdd ve1 replica vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * two 1/20 in series for about 5 na; a single 0.42/20 sink stopped every .op at slow
 xmrs1 replica nbias sinkstack vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,12 +39,14 @@ xmhn headroom headroomb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.
 * A capacitor ties fall to vdd, and a diode holds it a vgs above vss on a bias copy.
 * A supply that falls faster than about 10 mV/us takes more from fall than the bias
 * gives, so fall follows the supply down and fallen rises once the mirror below
-* carries less than its pull-up. The mirror lags the supply, so Vref dips by more
-* than 1 % in a 10 us step down well before either limit fires. A descent at
+* carries less than its pull-up. The mirror gates lag the supply, so Vref dips by
+* more than 1 % in a 10 us step down well before either limit fires. A descent at
 * 1 mV/us leaves fall alone and is judged by the headroom comparator.
+* about 1 pf against the diode's 10 na sets the 10 mv/us
 xcf vdd fall sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xmfs fall pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmfd fall fall vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* twice the diode against one pull-up unit: fall must drop about 50 mv
 xmfm1 fallen fall vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfm2 fallen fall vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfu fallen pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,6 +55,8 @@ xmf1p fallenb fallen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 
 xmf1n fallenb fallen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmf2p falling fallenb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmf2n falling fallenb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* logic at l=1, as in gm_control, for picoamp leakage at fast and 70 c
 
 * nor of pd, kick, hold and a falling supply
 xp1a clear1a pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -83,6 +88,7 @@ xnbb busystack clear2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12
 * clears the moment the supply steps back would otherwise let ready rise while Vref,
 * behind R3 and the output filter, is still low.
 xmsr settle busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* two in series, since one gave 15 na at full vsd; 0.5 pf then gives about 50 us at tt
 xmss1 settlestack pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmss2 settlesource pbias settlestack vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsw settle busy settlesource vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -97,6 +103,6 @@ xmo2n ready settleb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12
 * wire load estimates
 cw1 sensed vss 5f
 cw2 settle vss 5f
-cw4 fall vss 5f
 cw3 ready vss 10f
+cw4 fall vss 5f
 .ends gm_ready
