@@ -669,8 +669,8 @@ The CI run on 78e9118 then took 173 minutes of user CPU time, 146.5 of them in t
 benches, which had taken 111 minutes in a whole sign-off run of the same circuit two hours
 earlier on the same machine. The op bench now allows steps of up to 10 us once the start is
 over. At tt, at slow and in one mismatch sample its figures agreed within 1 uV with the old
-bench, in 80 % of the time. The CPU time stays in the open items until a CI run shows it under
-150 minutes.
+bench, in 80 % of the time. With that and the shared start-up runs, the CI run on 9f58249 took
+148 minutes.
 
 Layout
 ------

@@ -152,7 +152,8 @@ SIGNOFF OPEN means that all that failed stands in `signoff/pending`. CI (.ci/run
 the packages, runs `make test` and fails on SIGNOFF FAIL in any configuration, and prints the
 wall time and the CPU time of the whole job. The CI run named above took 1756 s of wall time
 and 10392 s (173 minutes) of user CPU time on 8 cores, over the 150 minutes that a machine
-with 2 cores can give CI (signoff/pending). The same benches ran about a third slower in it
+with 2 cores can give CI. The CI run on 9f58249, with the op bench's longer steps and the shared
+start-up runs below, took 1450 s and 8905 s (148 minutes). The same benches ran about a third slower in it
 than in a whole sign-off run here two hours earlier, whose rows took 111 CPU minutes against
 146.5; the op bench alone took 33.8 minutes there and 45.5 here. A later CI run on 6bdcd90,
 which shared the machine with make mismatch and make crossings, passed in 3962 s and 194 CPU
