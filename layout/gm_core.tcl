@@ -17,12 +17,6 @@ proc via {type x y} {
     rect $type [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
 }
 
-proc pin {name index layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
-
 # four fingers of 15 make the schematic's w = 60, and each pfet is moved
 # onto its centre (x, y) after the generator has placed it
 proc pfet {name nf x y} {
@@ -172,16 +166,30 @@ rect metal1 -17.5 [expr {$res_y + 4.5}] 0.2 [expr {$res_y + 5.5}]
 box [expr {[unit_x 0] - 5.0}]um 6.0um [expr {[unit_x 0] - 5.0}]um 6.0um
 label m1a_s c metal2
 
-# ports
+# port nets
 set row_left [expr {[unit_x -1] - 7.0}]
 set row_right [expr {[unit_x 5] + 7.0}]
-pin vdd 1 metal1 $row_left 8.215 $row_right 9.2
-pin vss 2 metal1 -17.5 [expr {$ring_y - 0.25}] -16.5 [expr {$ring_y + 0.75}]
-pin vg 3 metal1 [expr {[unit_x 0] - 3.49}] -10.4 [expr {[unit_x 4] + 3.49}] -9.6
-pin ve1 4 metal3 [expr {[unit_x 0] + 2.89}] -14.4 [expr {[unit_x 4] + 3.69}] -13.6
-pin vr1 5 metal2 [expr {[unit_x 1] + 3.09}] -16.0 [expr {[unit_x 1] + 3.49}] -15.0
-pin e2 6 metal2 [expr {$spine_left - 0.6}] $y_low $spine_left [expr {$y_low + 1.0}]
-pin iptat 7 metal2 [expr {[unit_x 3] + 3.09}] -16.0 [expr {[unit_x 3] + 3.49}] -15.0
+rect metal1 $row_left 8.215 $row_right 9.2
+rect metal1 -17.5 [expr {$ring_y - 0.25}] -16.5 [expr {$ring_y + 0.75}]
+rect metal1 [expr {[unit_x 0] - 3.49}] -10.4 [expr {[unit_x 4] + 3.49}] -9.6
+rect metal3 [expr {[unit_x 0] + 2.89}] -14.4 [expr {[unit_x 4] + 3.69}] -13.6
+
+# ports on metal2 at the bottom edge, where the block's channel meets them
+set pin_bottom -37.8
+via via1 -14.0 8.7
+via via1 -17.0 $ring_y
+via via1 20.0 -10.0
+via via2 80.0 -14.0
+set drops [list vdd -14.0 8.7 vss -17.0 $ring_y vg 20.0 -10.0 ve1 80.0 -14.0 \
+    vr1 [expr {[unit_x 1] + 3.29}] -16.0 e2 [expr {$spine_left - 0.3}] $y_low \
+    iptat [expr {[unit_x 3] + 3.29}] -16.0]
+foreach {name x y} $drops {
+    set half [expr {$name eq "e2" ? 0.3 : 0.2}]
+    rect metal2 [expr {$x - $half}] $pin_bottom [expr {$x + $half}] $y
+    box [format %.3fum $x] ${pin_bottom}um [format %.3fum $x] ${pin_bottom}um
+    label $name s metal2
+    port make
+}
 
 gds write build/layout/gm_core.gds
 quit -noprompt

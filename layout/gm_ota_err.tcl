@@ -227,15 +227,26 @@ wire metal1 0.3 115.72 $pair_bottom $x $pair_bottom
 via 1 3 $x $pair_bottom
 wire metal3 0.4 $x 23.33 $x $pair_bottom
 
-# ports
-set index 1
-foreach {name layer x y} [list vdd metal3 $trunk(vdd) 45 vss metal3 $trunk(vss) 32 \
-        inp metal3 $trunk(inp) 42 inn metal3 $trunk(inn) 42 out metal3 $trunk(out) 50 \
-        vg metal1 $unit_x [expr {$unit_y + 7.82}]] {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name center $layer
-    port make $index
-    incr index
+# ports on metal2 at the top edge, where the block's channel meets them
+set pin_top 69.6
+set pin_via 68.6
+rect metal1 [expr {$unit_x - 0.2}] [expr {$unit_y + 7.705}] [expr {$unit_x + 0.2}] [expr {$unit_y + 9.2}]
+via 1 2 $unit_x [expr {$unit_y + 9.0}]
+wire metal2 0.5 $unit_x [expr {$unit_y + 9.0}] $unit_x $pin_top
+wire metal3 0.4 $trunk(vdd) $load_bottom $trunk(vdd) $pin_via
+wire metal3 0.4 $trunk(inp) $gate_top $trunk(inp) $pin_via
+wire metal3 0.4 $trunk(inn) 49.9 $trunk(inn) $pin_via
+wire metal3 0.4 $trunk(out) $y $trunk(out) $pin_via
+wire metal3 0.4 $trunk(vss) $pair_bottom $trunk(vss) $pin_via
+foreach net {vdd inp inn out vss} {
+    via 2 3 $trunk($net) $pin_via
+    wire metal2 0.5 $trunk($net) $pin_via $trunk($net) $pin_top
+}
+foreach {name x} [list vdd $trunk(vdd) vss $trunk(vss) inp $trunk(inp) inn $trunk(inn) \
+        out $trunk(out) vg $unit_x] {
+    rect metal2 [expr {$x - 0.25}] [expr {$pin_top - 0.5}] [expr {$x + 0.25}] $pin_top
+    label $name n metal2
+    port make
 }
 
 foreach cut $cuts {

@@ -178,31 +178,49 @@ foreach {column track x net} [list [lindex $r2 0] $bottom_2 43.0 vr2 [lindex $r3
     via via2 $x $bus
 }
 
-# trim segments beside the array, tops level with the array
-set trim_x [expr {[lindex $ratio 3] + 0.17 + 1.0}]
-foreach {name l tail track bridge} [list trim2 83.3 [lindex $r2 end] $top_2 100 trim3 36.59 [lindex $r3 end] $top_3 120] {
-    set trim [segments $name $trim_x [expr {$rail + 135 - $l}] $l 1]
-    set x [stub $trim 0 top $track]
+# fractional segments beside the array, tops level with the array
+set fraction_x [expr {[lindex $ratio 3] + 0.17 + 1.0}]
+foreach {name l tail track bridge} [list fraction2 83.3 [lindex $r2 end] $top_2 100 fraction3 36.59 [lindex $r3 end] $top_3 120] {
+    set fraction [segments $name $fraction_x [expr {$rail + 135 - $l}] $l 1]
+    set x [stub $fraction 0 top $track]
     set tail_x [stub $ratio $tail top $track]
     rect metal2 [expr {$tail_x - 0.25}] [expr {$track - 0.2}] [expr {$x + 0.25}] [expr {$track + 0.2}]
-    lassign [pad $trim 0 bottom] px py
-    rect metal1 $px [expr {$py - 0.5}] [lindex $trim 3] [expr {$py + 0.5}]
-    rect metal1 [expr {$trim_x - 1.17}] [expr {$rail + $bridge}] $trim_x [expr {$rail + $bridge + 0.6}]
-    set trim_x [expr {$trim_x + 2.71 + 1.0}]
+    lassign [pad $fraction 0 bottom] px py
+    rect metal1 $px [expr {$py - 0.5}] [lindex $fraction 3] [expr {$py + 0.5}]
+    rect metal1 [expr {$fraction_x - 1.17}] [expr {$rail + $bridge}] $fraction_x [expr {$rail + $bridge + 0.6}]
+    set fraction_x [expr {$fraction_x + 2.71 + 1.0}]
 }
 
-# ports
+# ports on metal2 at the bottom edge, where the block's channel meets them
+# each comes down on metal3 across the mirror buses and the string tracks
+set pin_bottom -0.8
+proc drop {x y} {
+    via via2 $x $y
+    rect metal3 [expr {$x - 0.2}] -0.3 [expr {$x + 0.2}] $y
+    via via2 $x -0.3
+    rect metal2 [expr {$x - 0.25}] $::pin_bottom [expr {$x + 0.25}] -0.3
+}
 lassign [pad $ratio [lindex $r1 0] bottom] vr1_x vr1_y
 lassign [pad $ratio [lindex $r1 end] bottom] e2_x e2_y
 foreach {x y} [list $vr1_x $vr1_y $e2_x $e2_y] {
     rect metal1 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    via via1 $x $y
+    drop $x $y
 }
-foreach {name layer x y} [list vdd metal2 3.0 2.0 vss metal1 $ring_left [expr {$rail - 0.6}] \
-        vg2 metal1 20.0 16.15 vr2 metal2 43.5 $bottom_2 vref metal2 45.0 $bottom_3 \
-        vr1 metal1 $vr1_x $vr1_y e2 metal1 $e2_x $e2_y] {
-    set at [format %.3fum $x]
-    box $at [format %.3fum $y] $at [format %.3fum $y]
-    label $name c $layer
+rect metal1 19.8 16.035 20.2 16.95
+via via1 20.0 16.7
+drop 20.0 16.7
+via via2 $ring_left $bottom_vss
+drop $ring_left $bottom_vss
+rect metal2 2.75 $pin_bottom 3.25 2.0
+foreach {net x} {vr2 51.5 vref 54.0} {
+    set bus [dict get $bus_y $net]
+    rect metal2 [expr {6 * $unit}] [expr {$bus - 0.25}] [expr {$x + 0.25}] [expr {$bus + 0.25}]
+    rect metal2 [expr {$x - 0.25}] $pin_bottom [expr {$x + 0.25}] $bus
+}
+foreach {name x} [list vdd 3.0 vss $ring_left vg2 20.0 vr2 51.5 vref 54.0 vr1 $vr1_x e2 $e2_x] {
+    rect metal2 [expr {$x - 0.25}] $pin_bottom [expr {$x + 0.25}] [expr {$pin_bottom + 0.5}]
+    label $name s metal2
     port make
 }
 
