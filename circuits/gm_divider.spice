@@ -168,7 +168,4 @@ xce enable vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ve1 rises about 2 mv when the string lets go; this cap sets the share vdiv takes
 xcl1 vdiv vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
-* wire and lower well load estimates
-cw1 vdiv vss 20f
-cw2 vdiv vss 150f
 .ends gm_divider
