@@ -99,10 +99,4 @@ xmo1p settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 
 xmo1n settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmo2p ready settleb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmo2n ready settleb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire load estimates
-cw1 sensed vss 5f
-cw2 settle vss 5f
-cw3 ready vss 10f
-cw4 fall vss 5f
 .ends gm_ready
