@@ -130,9 +130,4 @@ xmpdl limitb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 xmlp limit limitb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmln limit limitb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire load estimates
-cw1 out vss 30f
-cw2 tail vss 10f
-cw3 mirror vss 10f
-cw4 drive vss 20f
 .ends gm_ota_vbe
