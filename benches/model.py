@@ -156,7 +156,6 @@ wrdata amplifiers.dat v(ea_inp,ea_inn) v(ea_out) v(va_inp,va_inn) v(va_out)
 CIRCUIT = """gainmatch model: the whole reference at the same point
 .include {header}
 .include {netlist}
-.include {root}/circuits/gm_loop.spice
 .include {root}/circuits/gm_top.spice
 .include {root}/benches/supervisor_input.spice
 

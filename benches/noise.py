@@ -45,7 +45,6 @@ def restore_noise(netlist):
 DECK = """gainmatch noise: output spot noise with resistor noise restored
 .include {header}
 .include {netlist}
-.include {root}/circuits/gm_loop.spice
 .include {root}/circuits/gm_top.spice
 .include {root}/benches/supervisor_input.spice
 .param noise_restore=1

@@ -1,5 +1,4 @@
 gainmatch op: the settled end of a supply-ramp transient
-.include $ROOT/circuits/gm_loop.spice
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
 

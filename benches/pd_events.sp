@@ -1,5 +1,4 @@
 gainmatch pd_events: pd in the middle of other events, and the wake-up after it
-.include $ROOT/circuits/gm_loop.spice
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
 * KLU, since the default solver spent 162 s of a 226 s powerdown run at slow

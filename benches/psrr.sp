@@ -1,5 +1,4 @@
 gainmatch psrr: supply rejection through the supply's source resistance
-.include $ROOT/circuits/gm_loop.spice
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
 

@@ -1,5 +1,4 @@
 gainmatch supply_descent: the supply lowered from the operating point to 1.0 V at 1 mV/us and brought back
-.include $ROOT/circuits/gm_loop.spice
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
 * KLU, since the default solver spent 162 s of a 226 s powerdown run at slow

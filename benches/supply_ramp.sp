@@ -1,5 +1,4 @@
 gainmatch supply_ramp: a start from a 10 ms supply ramp, and the recovery
-.include $ROOT/circuits/gm_loop.spice
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
 

@@ -1,5 +1,4 @@
 gainmatch supply_sag: a 400 us sag of the supply from the operating point that leaves the core running
-.include $ROOT/circuits/gm_loop.spice
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
 * KLU, since the default solver spent 162 s of a 226 s powerdown run at slow

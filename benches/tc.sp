@@ -1,5 +1,4 @@
 gainmatch tc: vref from 0 to 70 C at the corner's process and supply
-.include $ROOT/circuits/gm_loop.spice
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
 

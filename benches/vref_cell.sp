@@ -8,7 +8,6 @@ gainmatch vref_cell: the whole reference with one drawn cell, at its settled ope
 .include $ROOT/circuits/gm_load.spice
 .include $ROOT/circuits/gm_control.spice
 .include $ROOT/circuits/gm_ready.spice
-.include $ROOT/circuits/gm_loop.spice
 .include $ROOT/circuits/gm_top.spice
 .include $ROOT/benches/supervisor_input.spice
 
@@ -23,7 +22,7 @@ xinput vref ready vdd 0 supervisor_input
 * with the equaliser let go, and otherwise (a false root of the kit's resistor model) from
 * zero on the ramp for 1 ms
 .control
-save v(vref) v(supply) v(xdut.xloop.vr1) v(xdut.xloop.e2) v(xdut.xloop.enable)
+save v(vref) v(supply) i(vsupply) v(xdut.xloop.vr1) v(xdut.xloop.e2) v(xdut.xloop.enable)
 op
 let vref_start = v(vref)
 let dv_start = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
@@ -41,6 +40,7 @@ let end_from = stop - 50u
 let late_from = stop - 150u
 let late_to = stop - 100u
 meas tran vref_end avg v(vref) from=$&end_from to=$&stop
+meas tran isupply avg i(vsupply) from=$&end_from to=$&stop
 meas tran vref_late avg v(vref) from=$&late_from to=$&late_to
 let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
 meas tran dv_end avg dv_r1 from=$&end_from to=$&stop
@@ -48,7 +48,9 @@ meas tran dv_end avg dv_r1 from=$&end_from to=$&stop
 * a settled, running core only
 if abs(vref_end - vref_late) lt 1e-3 * vref_end and dv_end gt 0.05
   let vref_mv = 1e3 * vref_end
+  let idd_ua = -1e6 * isupply
   echo "vref_mv = $&vref_mv"
+  echo "idd_ua = $&idd_ua"
 else
   echo "vref_cell: not settled: end $&vref_end V, 100 us before $&vref_late V, dv(r1) $&dv_end V"
 end
