@@ -37,7 +37,10 @@ op: setup layout
 bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/gm_top.gds
+
+# the block reads its leaves' layouts and writes its LEF beside its GDS
+build/layout/gm_top.gds: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout

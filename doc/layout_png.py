@@ -9,7 +9,10 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-CELLS = ["gm_core", "gm_ota_err", "gm_outmirror"]
+CELLS = [
+    "gm_core", "gm_ota_err", "gm_outmirror", "gm_ota_vbe", "gm_divider", "gm_startup",
+    "gm_load", "gm_control", "gm_ready", "gm_top",
+]
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
