@@ -84,8 +84,4 @@ xmin2 kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 xmpd vg kick kicksource vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrk1 kicksource kickstring1 vss sky130_fd_pr__res_xhigh_po_0p35 l=135
 xrk2 kickstring1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=135
-
-* wire load estimates
-cw1 sense vss 10f
-cw2 kick vss 5f
 .ends gm_startup
