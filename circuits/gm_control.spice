@@ -54,8 +54,4 @@ xrh25 holdstring24 holdstring25 vss sky130_fd_pr__res_xhigh_po_0p35 l=135
 xrh26 holdstring25 holdfoot vss sky130_fd_pr__res_xhigh_po_0p35 l=135
 xnh holdfoot triggerb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xch hold vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* wire load estimates
-cw1 hold vss 10f
-cw2 triggerb vss 5f
 .ends gm_control
