@@ -84,7 +84,7 @@ proc ring_to {d to} {
 }
 
 # hold string, one column a segment between a dummy at each end
-set array_x 15.3
+set array_x 9.0
 set array_y 2.6
 set pitch 0.83
 set pad_bottom [expr {$array_y + 1.6475}]
@@ -96,12 +96,13 @@ proc pad_y {side} {expr {$side eq "top" ? $::pad_top : $::pad_bottom}}
 box ${array_x}um ${array_y}um ${array_x}um ${array_y}um
 magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 rhold l 135 nx 28 guard 1
 
-# hold enters column 1 at the bottom and holdfoot leaves column 26 at the bottom
+# series links, alternating ends so that hold and holdfoot both land at the bottom
 for {set c 1} {$c < 26} {incr c} {
     set y [pad_y [expr {$c % 2 ? "top" : "bottom"}]]
     rect metal1 [expr {[column $c] - 0.125}] [expr {$y - 0.5}] [expr {[column [expr {$c + 1}]] + 0.125}] [expr {$y + 0.5}]
 }
 
+# dummies at the ends, tied to the guard ring
 foreach c {0 27} {
     set x [column $c]
     foreach {side ring} [list bottom $array_y top $ring_top] {
@@ -113,9 +114,14 @@ foreach c {0 27} {
 
 # logic, one column of guard-ringed devices between two sets of lines
 # vg and vg2 sit alone on the left, away from hold and triggerb on the right
+# the right lines run over the string, where it has no metal2, and the hold line over column 1
 set logic_x 6.6
-array set line {vdd 1.0 vg2 3.0 trigger1 4.0 trigger2 4.0 vg 5.0 \
-    pd 8.3 pdb 9.3 kick 10.3 triggerb 11.3 limit 12.3 holdfoot 13.3 hold 14.3}
+array set line {vdd 1.0 vg2 3.0 trigger1 4.0 trigger2 4.0 vg 5.0 pd 8.3 pdb 9.2}
+set offset 0
+foreach net {hold triggerb kick holdfoot limit} {
+    set line($net) [expr {[column 1] + $offset}]
+    incr offset
+}
 
 # bottom to top: name, type, w, l, and the net on the left, right and gate
 # the switches come first, so that vg and vg2 drop straight to their pins
@@ -147,14 +153,13 @@ foreach {name type w l left right gate} $logic {
     set d [device $name $type $logic_x $y $w $l]
 
     # pfet rings to the vdd line, nfet rings to the string's guard ring
+    # the ring's left side stays bare li, since the jogs to the right lines cross it on metal1
     if {$p} {
         set ring_bottom [ring_to $d $line(vdd)]
         via 0 2 $line(vdd) $ring_bottom
         lappend reach(vdd) $ring_bottom
     } else {
-        set ring_bottom [ring_to $d $array_x]
-        via 0 1 $array_x $ring_bottom
-        lappend nfet_rings $ring_bottom
+        ring_to $d $array_x
     }
 
     foreach side {left right} net [list $left $right] {
@@ -169,19 +174,12 @@ foreach {name type w l left right gate} $logic {
     lappend reach($gate) [dict get $d gate]
 }
 
-# metal1 down the string's guard ring beside the nfets
-set top [tcl::mathfunc::max {*}$nfet_rings]
-rect metal1 [expr {$array_x - 0.16}] [expr {$array_y - 0.16}] [expr {$array_x + 0.16}] [expr {$top + 0.16}]
-via 0 1 $array_x $array_y
-
-# hold from column 1 across to its line, holdfoot from column 26 under the string on metal3
-set hold_y [expr {$array_y - 0.8}]
+# hold down from column 1 onto its line, holdfoot from column 26 under the string on metal3
 set x [column 1]
-rect metal1 [expr {$x - 0.16}] $hold_y [expr {$x + 0.16}] $pad_bottom
-via 1 2 $x $hold_y
-wire metal2 0.3 $line(hold) $hold_y $x $hold_y
+rect metal1 [expr {$x - 0.16}] [expr {$array_y - 0.76}] [expr {$x + 0.16}] $pad_bottom
+via 1 2 $x [expr {$array_y - 0.6}]
 
-set foot_y [expr {$array_y - 1.6}]
+set foot_y [expr {$array_y - 1.4}]
 set x [column 26]
 rect metal1 [expr {$x - 0.16}] $foot_y [expr {$x + 0.16}] $pad_bottom
 via 1 3 $x $foot_y
@@ -192,16 +190,17 @@ lappend reach(holdfoot) $foot_y
 # hold capacitor over the string, bottom plate on vss through the guard ring
 # the ring's right side meets the plate between the capm edge and the generator's via3 strip,
 # since via2 may not lie under capm
-set cap_x 16.4
+set cap_x 9.8
 set cap_y 3.0
 box ${cap_x}um ${cap_y}um ${cap_x}um ${cap_y}um
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xch w 22 l 22
 via 0 3 $ring_right [expr {$cap_y + 11.2}]
 
-# hold onto the top plate from its line
-set y [expr {$cap_y + 3.0}]
+# hold onto the top plate from below, clear of the bottom plate
+set y [expr {$cap_y - 1.7}]
 via 2 4 $line(hold) $y
-rect metal4 [expr {$line(hold) - 0.3}] [expr {$y - 0.3}] [expr {$cap_x + 1.0}] [expr {$y + 0.3}]
+rect metal4 [expr {$line(hold) - 0.3}] [expr {$y - 0.3}] [expr {$line(hold) + 0.3}] [expr {$cap_y + 1.0}]
+lappend reach(hold) $y
 
 # vss pin onto the guard ring's lower side
 set vss_x 20.0
