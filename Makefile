@@ -2,7 +2,7 @@ CONFIG := signoff/gainmatch.toml
 CORNER ?= tt
 BENCH ?= op
 
-DRAWN := gm_core gm_ota_err gm_outmirror gm_load gm_divider gm_ready gm_ota_vbe
+DRAWN := gm_core gm_ota_err gm_outmirror gm_load gm_divider gm_ready gm_ota_vbe gm_startup
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RECORDS := benches/records.toml
 CROSSINGS := ss_lowr_cold ff_lowr_hot_lowv ff_highr_hot_lowv sf_cold fs_cold_lowv sf_hot_highv fs_hot_highv ss_highr_hot_lowv
@@ -24,11 +24,15 @@ pytest:
 
 # the last line of a run is its verdict, and only SIGNOFF PASS is signed off
 # every configuration in signoff/; a SIGNOFF FAIL in any of them fails the target
+# Four runs at a time. Eight on the 8-thread machines here each ran half as slow
+# again as four, so they took half as much CPU time again to save a quarter of the wall time.
+SIGNOFF_JOBS ?= 4
+
 signoff:
 	@echo "== signoff/pending =="; grep -v '^\s*\(#\|$$\)' signoff/pending || true
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; exit $$status
 
 op: setup layout

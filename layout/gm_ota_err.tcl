@@ -232,7 +232,7 @@ set pin_top 69.6
 set pin_via 68.6
 rect metal1 [expr {$unit_x - 0.2}] [expr {$unit_y + 7.705}] [expr {$unit_x + 0.2}] [expr {$unit_y + 9.2}]
 via 1 2 $unit_x [expr {$unit_y + 9.0}]
-wire metal2 0.5 $unit_x [expr {$unit_y + 9.0}] $unit_x $pin_top
+rect metal2 [expr {$unit_x - 0.25}] [expr {$unit_y + 9.0}] [expr {$unit_x + 0.25}] $pin_top
 wire metal3 0.4 $trunk(vdd) $load_bottom $trunk(vdd) $pin_via
 wire metal3 0.4 $trunk(inp) $gate_top $trunk(inp) $pin_via
 wire metal3 0.4 $trunk(inn) 49.9 $trunk(inn) $pin_via
@@ -240,7 +240,7 @@ wire metal3 0.4 $trunk(out) $y $trunk(out) $pin_via
 wire metal3 0.4 $trunk(vss) $pair_bottom $trunk(vss) $pin_via
 foreach net {vdd inp inn out vss} {
     via 2 3 $trunk($net) $pin_via
-    wire metal2 0.5 $trunk($net) $pin_via $trunk($net) $pin_top
+    rect metal2 [expr {$trunk($net) - 0.25}] $pin_via [expr {$trunk($net) + 0.25}] $pin_top
 }
 foreach {name x} [list vdd $trunk(vdd) vss $trunk(vss) inp $trunk(inp) inn $trunk(inn) \
         out $trunk(out) vg $unit_x] {
