@@ -201,9 +201,11 @@ set cap_y [expr {$res_y + 140.5 - 77.4}]
 device capacitors cap_mim_m3_1 $cap_x $cap_y w 50 l 50 nx 1 ny 3 wmax 50 lmax 50
 
 # spine of metal3 tracks between the arrays and the device column
-array set track {vss 69 vdd 71 nbias 72 out 73 pbias 74 drive 75 inp 76 tail 77 inn 78
+# inn runs alone down the right edge, far from the switching tracks: charge
+# coupled onto vdiv drains for milliseconds and moves vref
+array set track {vss 69 vdd 71 nbias 72 out 73 pbias 74 drive 75 inp 76 tail 77
     mirror 79 count 80 nsrc 81 hold 82 repsource 83 pd 84 floor 85 limit 86
-    sensed 88 sensed_ref 89 limitb 90}
+    sensed 88 sensed_ref 89 limitb 90 inn 122.5}
 
 # metal2 from x y to the net's track
 proc stub {net x y} {
@@ -432,6 +434,9 @@ stub1 out 102.99 51.9
 foreach x {104.13 112.71 121.29} { via 1 2 $x 52.6 }
 tap 104.13 53.6 103.56
 stub vss 121.29 52.6
+# vss line on metal3 between the floor diodes' gates and the inn track
+via 2 3 121.29 52.6
+rect metal3 120.99 49.5 121.59 57.0
 via 0 2 $column 52.6
 stub1 repsource 92.57 53.3
 stub1 nsrc 98.7 54.0
@@ -482,13 +487,23 @@ via 1 3 101.29 $top
 foreach x {97.5 105.08} { via 1 2 $x 78.66 }
 wire metal2 0.3 97.5 78.66 105.08 78.66
 stub drive 97.5 78.66
-foreach x {106.22 113.8} { via 1 2 $x 84.66 }
-wire metal2 0.3 106.22 84.66 113.8 84.66
+# the mirror drains join around xmpa2, not over its inn gates: the right one
+# goes up past the gate bar onto the load's gate plate
+via 1 2 106.22 84.66
 stub mirror 106.22 84.66
+via 1 2 113.8 87.9
+wire metal2 0.3 113.8 87.9 113.8 94.8
+wire metal2 0.3 113.8 94.8 113.25 94.8
+via 1 2 113.25 94.8
 # gates, a on inn and b on inp
 foreach x {101.29 110.01} { gate_bar pfet $x $bottom 14 3.5 2 -1 }
 foreach x {101.29 110.01} { gate_bar pfet $x $top 14 3.5 2 1 }
-stub inn 101.29 [gate_via pfet 101.29 $bottom 14 -1]
+# inn rises over its own finger and crosses the pair's lower row, clear of the
+# floor diodes' gates below
+set vy [gate_via pfet 99.395 $bottom 14 -1]
+via 2 3 99.395 $vy
+wire metal3 0.4 99.395 $vy 99.395 63.0
+wire metal3 0.4 99.395 63.0 $track(inn) 63.0
 set vy [gate_via pfet 110.01 $bottom 14 -1]
 via 2 3 110.01 $vy
 wire metal3 0.6 110.01 $vy 110.01 57.8
@@ -497,9 +512,8 @@ stub inp 110.01 57.8
 stub inp 101.29 [gate_via pfet 101.29 $top 14 1]
 set vy [gate_via pfet 110.01 $top 14 1]
 via 2 3 110.01 $vy
-wire metal3 0.4 110.01 $vy 110.01 90.4
-via 2 3 110.01 90.4
-stub inn 110.01 90.4
+wire metal3 0.4 110.01 $vy $track(inn) $vy
+reach inn $vy
 
 # mirror load: the two stacks interleaved row by row, the count sink above them,
 # dummies at both ends
@@ -595,6 +609,10 @@ foreach net {inp inn out vg count pd hold limit nbias pbias} {
     if {[dict exists $left_pins $net]} {
         set x [dict get $left_pins $net]
         set y_top [expr {$net eq "nbias" ? $row_y - 6 : $gate_pin_y}]
+    } elseif {$net eq "pbias"} {
+        # pbias drops from xmn3's drain, so the quiet bias line is inn's neighbour
+        set x 118.58
+        set y_top 16.5
     } else {
         set x $track($net)
         set y_top $pin_top
