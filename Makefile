@@ -2,7 +2,7 @@ CONFIG := signoff/gainmatch.toml
 CORNER ?= tt
 BENCH ?= op
 
-DRAWN := gm_core gm_ota_err gm_outmirror gm_load gm_divider gm_ready gm_ota_vbe gm_startup
+DRAWN := gm_core gm_ota_err gm_outmirror gm_ota_vbe gm_divider gm_startup gm_load gm_control gm_ready
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RECORDS := benches/records.toml
 CROSSINGS := ss_lowr_cold ff_lowr_hot_lowv ff_highr_hot_lowv sf_cold fs_cold_lowv sf_hot_highv fs_hot_highv ss_highr_hot_lowv
