@@ -17,44 +17,68 @@ xinput vref ready vdd 0 supervisor_input
 .control
 save v(vref) v(xdut.xloop.vdiv) v(xdut.xloop.ve1) v(xdut.xloop.vr1) v(xdut.xloop.e2) i(vsupply) v(supply) v(vdd) v(ready) v(pd)
 + v(xdut.xloop.enable)
-* newton can land on a false root of the kit's resistor model, and a transient from
-* there can stall, so the run goes on only from a running core with the equaliser let go
+* Newton can land on a false root of the kit's resistor model, or on the state with the
+* VBE loop off (at tt with KLU once every cell was drawn), and a transient from there can
+* stall. The run then starts from zero on a 10 us supply ramp and meets pd 1 ms later.
 op
 let vref_op = v(vref)
 let dv_op = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
 let running = abs(vref_op - 0.6) lt 0.018 and dv_op gt 0.05 and v(xdut.xloop.enable) lt 0.1
+let vdd_set = v(supply)
+set supply_level = "$&vdd_set"
 if running
+  let shift = 0
   * 2 us output steps, since the step control still follows every edge: on a 5 us pd
   * pulse at tt, 0.5 us gave the same peak and recovery within 0.01 % and 0.1 us. Steps
   * of up to 10 us where nothing moves gave the same recovery within 0.4 us and the same
   * 2 ms error within 0.0002 % after a dip to 0 v at slow.
   tran 2u 3.1m 0 10u
-  let vdiv_error = v(xdut.xloop.vdiv) - v(xdut.xloop.ve1) / 2
-  let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
-  meas tran vref_before avg v(vref) from=50u to=100u
-  meas tran dv_before avg dv_r1 from=50u to=100u
-  meas tran isupply_pd avg i(vsupply) from=0.6m to=1.1m
-  meas tran vref_pd max v(vref) from=0.6m to=1.1m
-  meas tran vdiv_error_2ms find vdiv_error at=3.1m
-
-  * The transient starts at the operating point, which is the final value. It must still
-  * be there when pd rises, and down while pd is high.
-  if abs(vref_before - op1.vref_op) lt 2e-4 * op1.vref_op and dv_before gt 0.05 and vref_pd lt 0.01
-    let vref_op_mv = 1e3 * op1.vref_op
-    let idd_pd_na = -1e9 * isupply_pd
-    let vdiv_2ms_mv = 1e3 * abs(vdiv_error_2ms)
-    echo "idd_pd_na = $&idd_pd_na"
-    echo "vref_op_mv = $&vref_op_mv"
-    echo "event_end_us = 1100"
-    echo "vdiv_2ms_mv = $&vdiv_2ms_mv"
-    wrdata ready.dat v(vref) v(supply) v(vdd) v(ready) v(pd)
-    linearize v(vref)
-    wrdata recovery.dat v(vref)
-  else
-    echo "powerdown: moved before pd or not down with it: vref $&vref_before V, operating point $&op1.vref_op V, with pd $&vref_pd V"
-  end
 else
-  echo "powerdown: no running core at the operating point: vref $&vref_op V, dv(r1) $&dv_op V"
+  echo "powerdown: no running core at the operating point (vref $&vref_op V, dv(r1) $&dv_op V), so from zero"
+  let shift = 1m
+  alter vsupply pwl = [ 0 0 10u $supply_level ]
+  alter vpd pwl = [ 0 0 1.1m 0 1.10001m $supply_level 2.1m $supply_level 2.10001m 0 ]
+  tran 2u 4.1m 0 10u uic
+end
+let settled_from = 50u + op1.shift
+let pd_rise = 100u + op1.shift
+let pd_from = 0.6m + op1.shift
+let pd_end = 1.1m + op1.shift
+let late = 3.1m + op1.shift
+let vdiv_error = v(xdut.xloop.vdiv) - v(xdut.xloop.ve1) / 2
+let dv_r1 = v(xdut.xloop.vr1) - v(xdut.xloop.e2)
+meas tran vref_before avg v(vref) from=$&settled_from to=$&pd_rise
+meas tran dv_before avg dv_r1 from=$&settled_from to=$&pd_rise
+meas tran isupply_pd avg i(vsupply) from=$&pd_from to=$&pd_end
+meas tran vref_pd max v(vref) from=$&pd_from to=$&pd_end
+meas tran vdiv_error_2ms find vdiv_error at=$&late
+let final = op1.vref_op
+let earlier_from = settled_from - 50u
+meas tran vref_earlier avg v(vref) from=$&earlier_from to=$&settled_from
+if not op1.running
+  let final = vref_before
+end
+
+* The operating point is the final value. Vref must still be there when pd rises, and
+* down while pd is high. From zero it must have stopped moving before pd rises.
+let still = abs(vref_before - final) lt 2e-4 * final
+if not op1.running
+  let still = abs(vref_before - vref_earlier) lt 2e-4 * final
+end
+if still and dv_before gt 0.05 and vref_pd lt 0.01
+  let vref_op_mv = 1e3 * final
+  let idd_pd_na = -1e9 * isupply_pd
+  let vdiv_2ms_mv = 1e3 * abs(vdiv_error_2ms)
+  let event_end_us = 1e6 * pd_end
+  echo "idd_pd_na = $&idd_pd_na"
+  echo "vref_op_mv = $&vref_op_mv"
+  echo "event_end_us = $&event_end_us"
+  echo "vdiv_2ms_mv = $&vdiv_2ms_mv"
+  wrdata ready.dat v(vref) v(supply) v(vdd) v(ready) v(pd)
+  linearize v(vref)
+  wrdata recovery.dat v(vref)
+else
+  echo "powerdown: moved before pd or not down with it: vref $&vref_before V, operating point $&final V, with pd $&vref_pd V"
 end
 .endc
 .end
