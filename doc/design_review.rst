@@ -8,8 +8,9 @@ plan and the specification added DR11. A review of the first whole circuit, whic
 supply events and crossings on it, added DR12 to DR17. A review of the signed-off block with its
 core drawn added DR18 to DR21 and DR27 to DR28, and a review of the plan for the sags, paused
 ramps and power-down added DR22 to DR26, and a review of the landed power-down and hold circuit,
-which simulated sags, a paused ramp and a slow descent on it, added DR29 to DR31. Every finding
-below was accepted.
+which simulated sags, a paused ramp and a slow descent on it, added DR29 to DR31. Drawing the
+whole block added DR32 to DR35, each found in the run that its row names. Every finding below
+was accepted.
 
 The last column names the bench, test or run that covers each finding, with its result. Unless
 a row names another run, the figures of DR1 to DR17 come from ``signoff run
@@ -98,7 +99,7 @@ with the three drawn cells extracted.
      - serious
      - Tally restated leg by leg at 0.2 V.
      - the datasheet's resistor count, from the netlists: 141 equal res_xhigh_po_1p41
-       segments and two trims, and 143 narrow segments in the divider and start-up cell.
+       segments and two fractional segments, and 143 narrow segments in the divider and start-up cell.
    * - DR9
      - The limits imply about 130 simulations a run, each with a start-up transient.
      - serious
@@ -301,3 +302,33 @@ with the three drawn cells extracted.
      - The descent bench at every corner: ready falls 93 to 151 mV of
        supply before Vref leaves its band (descent_margin, limit 20 mV). The planted fault that
        drops the comparator from ready is caught by descent_margin.
+   * - DR32
+     - With gm_ota_vbe extracted, 3.2 fF between count and the amplifier's inn (vdiv) kicked
+       vdiv when the equaliser let go, and 800 us after a start at slow and 0 C Vref was still
+       0.63 mV under its final value, so the start-up bench gave no figure (``signoff sim`` on
+       388ec86).
+     - serious
+     - inn on a track of its own at the cell's edge with a vss line beside it, and its pin at
+       the end of the row (design notes, Layout).
+     - startup_settle and startup_vdiv at every corner and both temperature ends with every leaf
+       extracted, in the CI run that the README names.
+   * - DR33
+     - With every leaf extracted the standby current at tt, 0.5 to 1 ms after pd rises, was
+       1.04 nA (limit 1 nA), half of it the divider's timer copy charging count after pd
+       (``signoff sim`` on 7195800).
+     - serious
+     - A pd switch between vdd and the timer copy's sources (design notes, Layout).
+     - idd_pd_typ at 0.49 nA on 102cda1; idd_pd at every corner in the CI run.
+   * - DR34
+     - Planted faults that patched only a leaf's schematic changed nothing that is simulated once
+       the leaf is simulated from its layout, so they could no longer be caught.
+     - serious
+     - Each such fault draws the same error in the leaf's layout script too.
+     - The faults of signoff/gainmatch.toml in the CI run; the hold fault stays a listed miss.
+   * - DR35
+     - The block's outline is 0.187 mm2 against its goal of 0.15 mm2: the short leaves leave a
+       third of their row empty.
+     - minor
+     - None yet. The short leaves must be redrawn to fill their row, or the 12 pF must sit over
+       a resistor array.
+     - The area row of signoff/gm_top.toml, listed in signoff/pending.

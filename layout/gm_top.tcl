@@ -64,7 +64,7 @@ proc vias {type x width y} {
     }
 }
 
-# outline and bottom-edge pins of each leaf, in its own coordinates
+# outline and edge pins of each leaf, in its own coordinates
 foreach cell [dict keys $nets] {
     load $cell
     select top cell
