@@ -106,12 +106,8 @@ xsb eqbottom enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 * 10 ms ramp while the vbe amplifier was still at its limit, and never re-armed.
 * the switch stops the copy, about 60 na, once the equaliser has let go
 xmte mirrored enable count vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtd mirrored mirrored copytop vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtc timing mirrored copytop vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pd cuts the copy from vdd. Without it, pd's reset of the timer joined the diode's node
-* to count, and the diode then charged both for milliseconds: half of the standby current
-* 0.5 to 1 ms after pd rose.
-xmtp copytop pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtd mirrored mirrored vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtc timing mirrored vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The leak holds the timer under the inverter's threshold while the amplifier is
 * still at its limit on a slow ramp, where the copy is a few na, and it stops with
 * the copy so that the timer holds once it has run out.

@@ -262,9 +262,8 @@ set logic {
     xmr nfet_01v8 1 0.5 ring timing reset
     xmte nfet_01v8 1 1 count mirrored enable
     xip pfet_01v8 0.42 2 ring enable timing
-    xmtp pfet_01v8 1 1 p6 ring pd
-    xmtd pfet_01v8 1 4 p6 mirrored mirrored
-    xmtc pfet_01v8 1 4 p6 timing mirrored
+    xmtd pfet_01v8 1 4 ring mirrored mirrored
+    xmtc pfet_01v8 1 4 ring timing mirrored
 }
 set cursor 1.2
 set previous ""
@@ -299,9 +298,8 @@ foreach {name type w l left right gate} $logic {
     }
 }
 dict for {net ends} $locals {
-    set ys [lmap end $ends {lindex $end 1}]
-    set x [lindex $ends 0 0]
-    wire metal2 0.3 $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]
+    lassign $ends a b
+    wire metal2 0.3 {*}$a {*}$b
 }
 
 # keeper at the top, wider than the column; its drain reaches the timing line on metal2
