@@ -256,8 +256,7 @@ Output filter
 
 The peaks after a sag to 1.4 V and after the paused ramp came from the 10 us supply step
 itself: vg lags the supply by about 28 mV and vg2 by about 40 mV at tt, and R3 against 2 pF
-(5.3 us) passed that almost in full. gm_load is now 12 pF, eight 27.2 um squares of MIM, which
-will sit over the resistor arrays. The capacitance was chosen from ``signoff sim`` runs of the
+(5.3 us) passed that almost in full. gm_load is now 12 pF, eight 27.2 um squares of MIM. The capacitance was chosen from ``signoff sim`` runs of the
 whole reference on commit 9519aaf with only gm_load changed (the three drawn cells extracted,
 the other cells as schematics):
 
@@ -678,7 +677,7 @@ Layout
 R1 sets the PTAT gain against R3, so R1 moved from gm_core into gm_outmirror, where R1, R2 and
 R3 are one array of 35 equal segments with a dummy at each end and one in the middle (thirteen
 segments cannot share a centre in an even number of slots). All three resistors centre on the
-same slot. The two trim segments sit beside the array. gm_core keeps the pnp array and the
+same slot. The two fractional segments sit beside the array. gm_core keeps the pnp array and the
 mirror row with its strings, and exports the Q2 emitters as e2.
 
 The following cost time while the three cells were drawn.
@@ -706,6 +705,86 @@ The following cost time while the three cells were drawn.
   is then only LVS's reference. The circuit fault is now a lower divider piece with its well on
   vdd, in a cell that stays schematic; the layout fault is a Q2 emitter left open in the
   layout script, caught by LVS.
+
+Every leaf is now drawn, and layout/gm_top.tcl places the leaves in two rows on either side of
+one routing channel. Each leaf brings its ports on metal2 to one edge of its outline, and the
+script turns it so that this edge faces the channel. The channel's tracks run on metal3, the
+upper row's pins drop to them on metal2 and the lower row's rise on metal4, so no two routes
+share a layer where they cross. The script reads each leaf's outline and pin positions from its
+GDS, so a leaf that is redrawn larger moves its neighbours. vdiv and vref each run between vss
+shields.
+
+The following cost time while the other leaves and the block were drawn.
+
+- The kit's MIM generator stops at 30 um a side: it prints a warning and draws a 30 um square
+  for a 50 um one. gm_divider draws each 50 um square of its timer as four 25 um units, which
+  LVS adds up; gm_ota_vbe passes ``wmax`` and ``lmax`` of 50 to the generator, since the
+  kit's rules set no maximum.
+- The MIM generator always draws a metal4 strip along each capacitor's right edge for the
+  bottom plate, so top plates are joined along columns and across the top, never sideways
+  between two capacitors. Magic also refuses via2 under the capacitor, which fixes where a
+  bottom-plate contact can go.
+- Metal3 must keep 1.2 um from a MIM bottom plate and 1.34 um from the capacitor (capm.2b,
+  capm.11). gm_ready's via stacks stood 1.0 um off and now stand 1.8 um off.
+- A metal1 pad of 0.29 um under via1, sized for the local interconnect contact, broke via1's
+  enclosure (via.5a in both decks). The pads are 0.32 um.
+- Guard rings of devices of unequal width that share a ring line put their tap contacts at
+  different places (licon.2), and with ``viagt`` their contacts collide (mcon.2, met1.2).
+  Rings of unequal height stand 0.5 um apart, and a shared ring line gets one contact strip of
+  its own.
+- Each generated ring's metal1 stops 0.025 um short of the ring line, which left 0.05 um gaps
+  between neighbours (met1.2). One metal1 bar runs along each group's ring side.
+- A gate contact on one side only moves the generated channel away from it (0.155 um for a
+  0.42 um nfet, 0.18 um for a pfet), so the gate pickups are placed from the generated cell.
+- A local Tcl procedure named ``join`` replaced Tcl's own, which the kit's generator scripts
+  call. It was renamed.
+- LVS refuses a device that reaches its net only through its well or the substrate, although
+  ``signoff extract`` matches it. gm_ota_vbe's small pfets and nfets got metal ties to their
+  rings.
+- Pin stubs drawn as wires end half their width past the cell's edge, so the block read the pin
+  as inside the outline. Pins are rectangles that end at the edge.
+- A wide supply pin got two via cuts at 0.8 um with a pad each, which left 0.2 um gaps
+  (m3.2, m4.2 at the block level). One pad now spans the cuts.
+- gm_core lost its port shapes when its pins moved to the bottom edge, because the old pin
+  procedure painted the rails it labelled, and LVS found 31 nets for 12. The rails are now
+  painted apart from the pins.
+
+With gm_ota_vbe extracted, Vref was still 0.63 mV under its final value 800 us after a start at
+slow and 0 C, while it came within 0.03 mV with that cell as its schematic. Deleting one line of
+the extraction, 3.2 fF between count and inn (vdiv), brought it back: count swings by about a
+volt when the equaliser lets go and kicked vdiv, which then drains for milliseconds. inn now has
+a track of its own at the cell's right edge with a vss line where it passes the floor diodes,
+and its pin sits at the end of the row beside pbias, 36.5 um from the nearest switching pin. Its
+coupling to count is gone, to drive 0.11 fF, and to mirror 2.47 fF, of which about 2.25 fF lies
+inside the input device. The start settles in 437 us with Vref 0.047 mV under its final value
+at 800 us (``signoff sim`` on 24b3743, every leaf extracted, slow, 0 C).
+
+With every leaf extracted the standby current at tt, averaged 0.5 to 1 ms after pd rises, was
+1.04 nA against its limit of 1 nA, up from 0.86 nA with the same cells as schematics
+(``signoff sim`` of the power-down bench on 7195800). Per leaf, the divider drew 0.56 nA of it,
+and its DC standby current was 9 pA. pd resets the timer, so enable rose and joined the timer
+copy's diode node, near vdd, to count, near vss, and the diode then charged both for
+milliseconds through its falling subthreshold current. The extracted capacitance of every leaf
+lengthened such tails. A pfet in series with the diode, gated by pd, cut the tail but stopped
+the timer, because its source sat a volt under its well and the body effect turned it off. A
+pfet between vdd and the common source of the diode and its mirror, gated by pd, cut the copy
+from vdd instead, and the standby current fell to 0.49 nA (102cda1, the same bench). With that
+pfet the .op of the VBE loop's stability bench at sf_cold and 70 C failed both kinds of gmin
+stepping, and source stepping took 8.5 minutes to land on a state with the core off (make
+crossings on 102cda1), so the switch is out again and the row stands in signoff/pending. The
+same .op converged with KLU in 51 s, so the switch can return once the operating-point benches
+retry a failed .op with the other solver.
+
+At tt the power-down bench's operating point with KLU came out as a running PTAT loop with the
+VBE loop off (Vref 0.283 V) once every leaf was drawn; without KLU the same netlist gave the
+running core. Where the operating point is not a running core, the bench now starts from zero
+on a 10 us supply ramp and meets pd 1 ms later.
+
+Once every leaf was simulated from its layout, the planted faults that patched only a leaf's
+schematic no longer changed anything that was simulated, as happened earlier with gm_core. Each
+now draws the same error in the layout script too, so LVS still matches and the extraction
+carries it: the lower divider's well on vdd, the drive discharge gated from pd, the pd switch
+on drive with its gate on vss, and ready's hold and headroom inputs tied to vss.
 
 Model
 -----

@@ -317,8 +317,10 @@ with the three drawn cells extracted.
        1.04 nA (limit 1 nA), half of it the divider's timer copy charging count after pd
        (``signoff sim`` on 7195800).
      - serious
-     - A pd switch between vdd and the timer copy's sources (design notes, Layout).
-     - idd_pd_typ at 0.49 nA on 102cda1; idd_pd at every corner in the CI run.
+     - A pd switch between vdd and the timer copy's sources gave 0.49 nA on 102cda1 but moved
+       an operating point of the stability bench (design notes, Layout); it is out again, and
+       the row stands in signoff/pending.
+     - idd_pd_typ and idd_pd in the CI run.
    * - DR34
      - Planted faults that patched only a leaf's schematic changed nothing that is simulated once
        the leaf is simulated from its layout, so they could no longer be caught.
