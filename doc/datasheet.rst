@@ -856,6 +856,42 @@ picoamperes at 70 C, and its kickback should be small against the 12 pF.
 Drawn cells
 -----------
 
+The block is drawn as gm_top, 636.9 um by 293.2 um (0.187 mm2), from its nine leaves. The
+leaves sit in two rows on either side of one routing channel, whose tracks run on metal3 with
+vref and vdiv each between vss shields. The block's ports are metal3 pins at its left edge,
+which the LEF abstract (build/layout/gm_top.lef, written by layout/gm_top.tcl) gives as
+follows, from the block's lower left corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - x (um)
+     - y (um)
+   * - vss
+     - met3
+     - 0
+     - 71.815 to 74.815
+   * - vref
+     - met3
+     - 0
+     - 75.515 to 76.015
+   * - ready
+     - met3
+     - 0
+     - 89.915 to 90.415
+   * - pd
+     - met3
+     - 0
+     - 97.115 to 97.615
+   * - vdd
+     - met3
+     - 0
+     - 98.315 to 101.315
+
+vref leaves the block between the vss track below it and a vss shield above it.
+
 .. list-table::
    :header-rows: 1
 
@@ -863,24 +899,64 @@ Drawn cells
      - area (um2)
      - matching
    * - gm_core
-     - 24769
+     - 24892
      - Q1 at the centre of a 5 x 5 pnp array; M1 (three units), M2 and M3 interdigitated with end
        dummies, each above its own string
    * - gm_ota_err
-     - 9473
+     - 9827
      - input pair as a cross-coupled quad, load stacks in a checkerboard, dummies at row ends
    * - gm_outmirror
-     - 19465
+     - 19527
      - M4 and M5 as D M4 M5 M5 M4 D; R1, R2 and R3 as one array of 35 segments with one centre
+   * - gm_ota_vbe
+     - 21551
+     - input pair as a cross-coupled quad with end dummies in one well on its tail; load stacks
+       interleaved in one column with the count sink drawn alike; the diode unit on vg2 drawn like
+       M4 and M5, and the bias unit like the core's units; vdiv on a track of its own at the edge
+   * - gm_divider
+     - 21847
+     - the two diode stacks in four rows (upper, lower, lower, upper), each stack in its own well;
+       the equaliser string's halves interleaved so that its midpoint is the string's centre, with
+       dummy columns at both ends
+   * - gm_startup
+     - 12679
+     - the sense unit drawn like the core's mirror units on its ten segments; the sink string with
+       end dummies
+   * - gm_load
+     - 7359
+     - eight 27.2 um squares of MIM with one bottom plate
+   * - gm_control
+     - 4817
+     - the hold string with end dummies; vg and vg2 switches beside their own pin lines
+   * - gm_ready
+     - 4338
+     - the headroom comparator's 4:1 pair and 1:4 load as rows of equal units with the single unit
+       in the middle and dummies at the ends
 
-Each passes DRC (KLayout deck and Magic), LVS and its own Vref row in its configuration of kind
-analog, in the CI run that the README names.
+Each leaf passes DRC (KLayout deck and Magic), LVS and its own Vref row in its configuration of
+kind analog, and gm_top passes DRC, LVS, its LEF check and the rows of signoff/gm_top.toml with
+the whole block extracted flat, the wiring between the leaves included, in the CI run that the
+README names. The block's area is over its goal of 0.15 mm2 (Open items).
+
+.. image:: layout_gm_top.png
 
 .. image:: layout_gm_core.png
 
 .. image:: layout_gm_ota_err.png
 
 .. image:: layout_gm_outmirror.png
+
+.. image:: layout_gm_ota_vbe.png
+
+.. image:: layout_gm_divider.png
+
+.. image:: layout_gm_startup.png
+
+.. image:: layout_gm_load.png
+
+.. image:: layout_gm_control.png
+
+.. image:: layout_gm_ready.png
 
 Resistors
 ---------

@@ -23,9 +23,12 @@ def draw(cell, target):
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(LAYERS))
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(target), 640, 640)
+    box = view.active_cellview().cell.dbbox()
+    height = int(min(640, max(160, 640 * box.height() / box.width())))
+    view.save_image(str(target), 640, height)
 
 
 if __name__ == "__main__":

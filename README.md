@@ -118,12 +118,13 @@ of ready, covers every hold; it stands in `signoff/pending`. The layout fault is
 | gm_core | Q1 at the centre of a 5 x 5 pnp array with the 24 Q2 units around it; mirror units M1 (three), M2 and M3 interdigitated with end dummies, each above its own ten-segment string | drawn |
 | gm_ota_err | error amplifier: nfet pair as a cross-coupled quad, pfet stacks as load, tail and bias from one degenerated unit on vg | drawn |
 | gm_outmirror | M4 and M5 interdigitated (D M4 M5 M5 M4 D) with their strings; R1, R2 and R3 as one interdigitated array of 35 equal segments with end dummies, so the ratios that set Vref share one centre | drawn |
-| gm_ota_vbe | VBE amplifier: pfet pair, nfet load, 15 pF dominant pole, an nfet driving a diode unit on vg2, the limit detector beside that nfet, and the switches that empty its drive node | schematic |
-| gm_divider | two lvt pfet diodes in series from ve1, and the start-up equaliser with its timer | schematic |
-| gm_startup | pulls vg low while the core current is under about a quarter of nominal | schematic |
-| gm_load | 12 pF of MIM on vref, placed by gm_top, which with R3 filters supply steps | schematic |
-| gm_control | power-down switches on vg and vg2, and the hold that the kick or the VBE loop's limit detector starts | schematic |
-| gm_ready | ready: a nor of pd, the kick, the hold, both loops' limits and a fast supply fall, held low until the equaliser has let go, with a release delay | schematic |
+| gm_ota_vbe | VBE amplifier: pfet pair as a cross-coupled quad, interleaved nfet load stacks, 15 pF dominant pole over its strings, an nfet driving a diode unit on vg2 drawn like M4 and M5, the limit detector beside that nfet, and the switches that empty its drive node | drawn |
+| gm_divider | two lvt pfet diodes in series from ve1, in wells upper, lower, lower, upper; the start-up equaliser's string with its halves interleaved, and its timer, under the timer's capacitors | drawn |
+| gm_startup | pulls vg low while the core current is under about a quarter of nominal; its sense unit drawn like the core's mirror units | drawn |
+| gm_load | 12 pF of MIM on vref, which with R3 filters supply steps | drawn |
+| gm_control | power-down switches on vg and vg2, and the hold that the kick or the VBE loop's limit detector starts | drawn |
+| gm_ready | ready: a nor of pd, the kick, the hold, both loops' limits and a fast supply fall, held low until the equaliser has let go, with a release delay | drawn |
+| gm_top | the leaves in two rows on one routing channel, with vref and vdiv each between vss shields and the block's ports on metal3 at its left edge; writes its LEF | drawn |
 
 R1 belongs to gm_outmirror rather than to the core, because its ratio to R3 sets the PTAT part of
 Vref and only one array can give both a common centroid.
@@ -189,7 +190,9 @@ the drawn cells' Vref bench has 10 minutes against its slowest run of 111 s on 5
 (gm_ota_err at slow, whose .op needs true gmin stepping).
 
 `make bench BENCH=tc CORNER=slow` runs one bench at one corner while designing, and `make
-layout` writes build/layout/CELL.gds for each drawn cell. Runs too long for CI are make targets
+layout` writes build/layout/CELL.gds for each leaf, then the block's build/layout/gm_top.gds
+and its LEF abstract, build/layout/gm_top.lef. `python3 doc/layout_png.py` draws the layout
+plots from them. Runs too long for CI are make targets
 whose results are recorded in Records of the long runs, failures too: `make crossings` (the
 corners where the ranges cross), `make ramp` (a start from a 10 ms supply ramp), `make
 mismatch` (300 fixed-seed samples at tt) and `make model` (the model over temperature at every
@@ -200,11 +203,11 @@ draws the datasheet's curves from the last sign-off run and those records.
 
 | folder | contents |
 |---|---|
-| layout | one Magic script for each drawn cell, using the kit's device generators |
+| layout | one Magic script for each leaf, using the kit's device generators, and gm_top.tcl, which places the leaves, routes them on one channel and writes the LEF |
 | circuits | one hand-written subcircuit per leaf cell, gm_loop and gm_top, and strings.py, which typed out the equal-segment resistor strings and the Q2 array in them |
 | benches | ngspice decks, their post scripts, the noise and model commands and the supervisor's input stage |
 | gainmatch | measurement code (box temperature coefficient, sigma over mean, settling time, peak) and the error and noise model of Vref |
-| signoff | the configuration of the whole reference, one of kind analog for each drawn cell, the copy of the locked limits, and the pending list |
+| signoff | the configuration of the whole reference, one of kind analog for each leaf and one for the drawn block (gm_top), the copy of the locked limits, and the pending list |
 | tests | pytest known-answer tests, their inputs in tests/cases, planted faults in tests/faults |
 | doc | datasheet, design review, design notes, records of the long runs, and the scripts that draw their plots |
 
