@@ -2,10 +2,13 @@ Records of the long runs
 ========================
 
 These runs are too long or too many for CI. Each is a make target, run on the commit named
-with it, with gm_core, gm_ota_err and gm_outmirror extracted from their layouts (C only) and
-the other cells as schematics. The runs on e877953 have gm_ready and the 12 pF load; earlier
-runs are kept where they show what changed (52fe798 and 50d3988 hold the same circuits, and
-50d3988 changed only the model bench). Failures are recorded as they came out.
+with it. The runs on 102cda1 and later have every leaf extracted from its layout (C only); the
+earlier ones had gm_core, gm_ota_err and gm_outmirror extracted and the other cells as
+schematics. The runs on e877953 have gm_ready and the 12 pF load; earlier runs are kept where
+they show what changed (52fe798 and 50d3988 hold the same circuits, and 50d3988 changed only
+the model bench). 102cda1 had a pd switch on the divider's timer copy that the next commits
+take out again; it conducts throughout a run with pd low. Failures are recorded as they came
+out.
 
 Crossings
 ---------
@@ -122,9 +125,9 @@ Mismatch
 --------
 
 ``make mismatch`` ran the op bench at tt with 300 fixed-seed mismatch samples (seeds 1 to 300,
-signoff's sample numbering), on commit fec42d4, again on commit 52fe798, and on commit e877953
-with gm_ready and the 12 pF load. Every sample gave a figure from the settled end of its
-transient.
+signoff's sample numbering), on commit fec42d4, again on commit 52fe798, on commit e877953
+with gm_ready and the 12 pF load, and on commit 102cda1 with every leaf extracted. Every sample
+gave a figure from the settled end of its transient.
 
 .. list-table::
    :header-rows: 1
@@ -153,6 +156,12 @@ transient.
      - 593.618, 606.807
      - 0.371 %
      - 0.344 to 0.404 %
+   * - 102cda1
+     - 300
+     - 599.979
+     - 593.792, 605.368
+     - 0.344 %
+     - 0.318 to 0.374 %
 
 The kit draws mismatch per instance in the order of the netlist. 52fe798 adds two devices to
 the divider, which is placed before the VBE amplifier and the output mirror, so every later
@@ -164,6 +173,11 @@ the model's 0.366 %. The second run alone does not show the 0.4 % stretch row, w
 bound its interval crosses. gm_ready and the larger load shift the draws once more, so the run
 on e877953 is a third independent set; it gives 0.371 % beside the model's 0.367 % on the same
 commit.
+
+Extraction reorders each leaf's devices, so the draws differ again and the run on 102cda1 is a
+fourth independent set. It gives 0.344 %, under the 0.4 % stretch with the whole
+interval. The histogram below is from the run on e877953 and was not redrawn, because the
+model's records that it draws beside the samples were not made again.
 
 .. image:: mismatch.png
 
