@@ -3,8 +3,8 @@ gainmatch-reference datasheet
 
 gainmatch-reference is an untrimmed 0.6 V current-mode bandgap reference on SKY130 (sky130A)
 for the always-on supervisor and sleep-mode rail of a power-management chip. It draws about
-1.32 uA from a 1.62 to 1.98 V supply, works from 0 to 70 C and holds its mismatch spread to
-about 0.36 % (sigma/mean) without trim.
+1.33 uA from a 1.62 to 1.98 V supply, works from 0 to 70 C and holds its mismatch spread to
+about 0.35 % (sigma/mean) without trim.
 
 A Banba core with an emitter ratio of 24 and a mirror ratio of 3 makes a PTAT current of about
 96 nA at 27 C. A second amplifier forces half of VEB1, from two lvt pfet diodes in series,
@@ -105,10 +105,8 @@ Results
 -------
 
 Every transistor figure below comes from ``signoff run signoff/gainmatch.toml`` in the CI run
-on commit 78e9118, with gm_core, gm_ota_err and gm_outmirror extracted from their layouts
-(capacitance only) and the VBE amplifier, the divider, the start-up cell, the control cell, the
-ready cell and the load as schematics (marked E). signoff calls such a mixed run "on the
-schematic". Model figures (marked M) come from the model benches of the same run, or from
+on commit 0a9c3d9, with every leaf extracted from its layout (capacitance only, marked E).
+Model figures (marked M) come from the model benches of the same run, or from
 ``make model`` on commit 50d3988 where marked M50, and figures marked R from the records of the
 long runs, which name their commits. The tc, model and psrr benches read the operating point,
 and the event benches meet their event 100 us into a transient from it (design notes, Sign-off
@@ -126,14 +124,14 @@ time).
      - from
    * - Vref (mV)
      - 594 to 606 at tt, 582 to 618 elsewhere
-     - 599.97
-     - 599.94
+     - 599.99
+     - 600.14
      - 598.36
-     - 598.72
+     - 598.91
      - E, op
    * - sigma/mean of Vref
      - at most 0.6 %, stretch 0.4 %
-     - 0.407 % (30 samples, stretch missed), 0.371 % (300 samples), 0.366 % (model)
+     - 0.391 % (30 samples), 0.344 % (300 samples), 0.366 % (model)
      - not run
      - not run
      - not run
@@ -154,52 +152,52 @@ time).
      - M, model_tc
    * - supply current (uA)
      - 1.5 at tt
-     - 1.321
+     - 1.333
      - not judged
      - not judged
      - not judged
      - E, op
    * - rejection at 100 Hz (dB)
      - at least 40
-     - 65.4
-     - 57.4
-     - 69.0
-     - 57.3
+     - 63.9
+     - 56.5
+     - 67.4
+     - 56.6
      - E, psrr
    * - rejection at 10 kHz (dB)
      - none
-     - 33.1
-     - 33.4
-     - 33.0
-     - 32.7
+     - 32.0
+     - 32.3
+     - 31.7
+     - 31.6
      - E, psrr
    * - rejection at 100 kHz (dB)
      - stretch, at least 20
-     - 41.6
+     - 41.5
      - 42.2
-     - 40.4
-     - 41.4
+     - 40.2
+     - 41.3
      - E, psrr
    * - start-up to 1 %, 0 C and 70 C (us)
      - at most 500
-     - 311, 243
-     - 424, 328
-     - 225, 175
-     - 315, 237
+     - 323, 251
+     - 437, 337
+     - 236, 182
+     - 327, 245
      - E, startup
    * - error loop phase margin, 0 C and 70 C (deg)
      - at least 50
-     - 61.3, 61.5
-     - 61.9, 62.0
-     - 60.8, 60.9
-     - 61.5, 61.6
+     - 61.8, 62.0
+     - 62.3, 62.5
+     - 61.2, 61.3
+     - 62.0, 62.0
      - E, stb_core
    * - VBE loop phase margin, 0 C and 70 C (deg)
      - at least 50
-     - 74.1, 71.9
-     - 76.1, 74.3
-     - 71.3, 68.8
-     - 74.6, 72.9
+     - 74.0, 71.8
+     - 75.9, 74.2
+     - 71.2, 68.8
+     - 74.5, 72.9
      - E, stb_vbe
    * - output noise at 1 kHz (uV/rtHz)
      - at most 3
@@ -211,18 +209,18 @@ time).
    * - model against transistors, 0 C and 70 C (mV)
      - at most 3
      - 0.004, 0.003
-     - 0.005, 0.003
+     - 0.005, 0.002
      - 0.001, 0.003
-     - 0.002, 0.002
+     - 0.002, 0.001
      - E and M, model
 
 The noise figure restores the thermal noise of every res_xhigh_po body, which the kit's model
 leaves silent in ngspice (0.95 uV/rtHz without it). The 30 fixed-seed mismatch samples drew new
-values when gm_ready and the larger load entered the netlist, because every added instance
-shifts the kit's per-instance draws of the later ones. They give 0.407 %, which misses the
-0.4 % stretch (0.374 % on commit 582b64f, before those cells). The 300-sample figure is from
-commit e877953 (R). The other crossings of the ranges were run once outside CI on commit
-e877953 (Records of the long runs, crossings).
+values once every leaf was extracted, because extraction reorders each leaf's devices and the
+kit draws mismatch per instance in netlist order. They give 0.391 %, which meets the 0.4 %
+stretch (0.407 % on commit 78e9118 with three leaves extracted). The 300-sample figure is from
+commit 102cda1 with every leaf extracted (R). The other crossings of the ranges were run once
+outside CI on commit 71f71ce (Records of the long runs, crossings).
 
 Rows of the project's own, same run (E):
 
@@ -246,43 +244,43 @@ Rows of the project's own, same run (E):
      - 63.5, 62.7
      - 63.1, 62.5
      - 63.9, 63.0
-     - 63.7, 63.2
+     - 63.6, 63.1
    * - rejection at 100 Hz (dB)
      - at least 46
-     - 65.4
-     - 57.4
-     - 69.0
-     - 57.3
+     - 63.9
+     - 56.5
+     - 67.4
+     - 56.6
    * - rejection at 100 kHz, with the output filter (dB)
      - at least 40
-     - 41.6
+     - 41.5
      - 42.2
-     - 40.4
-     - 41.4
+     - 40.2
+     - 41.3
    * - abs(vdiv - ve1/2) 500 us after start, 0 C and 70 C (mV)
      - at most 1
-     - 0.33, 0.10
-     - 0.44, 0.12
-     - 0.10, 0.00
-     - 0.08, 0.29
+     - 0.13, 0.08
+     - 0.85, 0.05
+     - 0.08, 0.00
+     - 0.18, 0.49
    * - recovery to 1 % after dips to 1.0, 0.5 and 0 V (us)
      - at most 500
-     - 135, 187, 190
-     - 205, 253, 261
-     - 67, 136, 139
-     - 182, 195, 200
+     - 166, 195, 199
+     - 244, 263, 271
+     - 75, 144, 148
+     - 196, 204, 210
    * - Vref error 2 ms after those dips (%)
      - at most 0.1
-     - 0.0001, 0.0001, 0.0001
-     - 0.020, 0.017, 0.017
-     - 0.0001, 0.0001, 0.0001
-     - 0.002, 0.003, 0.007
+     - 0.0000, 0.0000, 0.0000
+     - 0.003, 0.004, 0.005
+     - 0.0000, 0.0000, 0.0000
+     - 0.037, 0.040, 0.043
    * - abs(vdiv - ve1/2) 2 ms after those dips (mV)
      - at most 1
      - 0.000, 0.000, 0.000
-     - 0.12, 0.10, 0.10
+     - 0.02, 0.02, 0.03
      - 0.000, 0.000, 0.000
-     - 0.01, 0.02, 0.05
+     - 0.23, 0.25, 0.27
 
 The dip rows recover more slowly than before power-down was added (at most 87 us on commit
 50d3988), because a collapsed core now restarts through a kick held under a microamp and a
@@ -323,26 +321,26 @@ Each margin is a row of the project's own, same run (E).
      - 692
    * - VBE amplifier tail VSD
      - 100
-     - 580
-     - 321
-     - 881
-     - 287
+     - 582
+     - 322
+     - 882
+     - 288
    * - VBE pair VSD on its drive side
      - 100
-     - 539
-     - 571
-     - 486
-     - 643
+     - 535
+     - 568
+     - 483
+     - 640
    * - VBE output nfet VDS
      - 100
-     - 533
-     - 262
-     - 853
-     - 228
+     - 532
+     - 260
+     - 852
+     - 226
    * - M4 VSD
      - 200
      - 1238
-     - 1021
+     - 1020
      - 1479
      - 1022
 
@@ -364,7 +362,9 @@ least 0.5 um, so that its leakage stays in the picoamperes at fast and 70 C. Whe
 block starts as from a supply ramp.
 
 Power-down and wake-up, same run (E). pd rises 100 us into a transient from the operating
-point, the current is averaged 0.5 to 1 ms later, and pd falls after 1 ms.
+point, the current is averaged 0.5 to 1 ms later, and pd falls after 1 ms. At tt and 27 C the
+operating point came out with the VBE loop off, so that run starts from zero on a 10 us supply
+ramp and meets pd 1 ms later.
 
 .. list-table::
    :header-rows: 1
@@ -377,40 +377,40 @@ point, the current is averaged 0.5 to 1 ms later, and pd falls after 1 ms.
      - sf_cold
    * - supply current with pd high, 0 C and 70 C (nA)
      - at most 10, and 1 at 27 C at tt
-     - 0.85, 1.04 (0.91 at 27 C)
-     - 0.77, 0.95
-     - 1.03, 1.23
-     - 0.76, 0.97
+     - 0.98, 1.17 (1.04 at 27 C)
+     - 0.89, 1.08
+     - 1.16, 1.37
+     - 0.88, 1.10
    * - wake-up to 1 % after pd falls, 0 C and 70 C (us)
      - at most 500
-     - 323, 257
-     - 439, 342
-     - 233, 190
-     - 321, 247
+     - 337, 269
+     - 455, 354
+     - 245, 200
+     - 335, 258
    * - peak Vref after pd falls, 0 C and 70 C (%)
      - at most +10
      - 0.0, 0.0
      - 0.0, 0.0
      - 0.0, 0.0
-     - 0.0, 0.1
+     - 0.1, 0.1
    * - Vref error 2 ms after pd falls, 0 C and 70 C (%)
      - at most 0.1
      - not judged
-     - 0.018, 0.000
+     - 0.005, 0.001
      - not judged
-     - 0.007, 0.021
+     - 0.044, 0.033
    * - recovery after a 5 us pd pulse, after pd is released half way up a 100 us ramp, and after a 100 us pd pulse in a sag to 1.2 V (us)
      - at most 500
-     - 319, 244, 121
-     - 470, 391, 277
-     - 211, 135, 7
-     - 347, 282, 164
+     - 331, 254, 132
+     - 485, 404, 293
+     - 222, 142, 8
+     - 360, 295, 176
    * - peak Vref after the same three events (%)
      - at most +10
      - 0.0, 0.0, 0.0
      - 0.0, 0.0, 0.0
-     - 0.0, 0.0, 1.1
-     - 0.0, 0.3, 0.0
+     - 0.0, 0.0, 1.0
+     - 0.1, 0.5, 0.1
 
 Supply events, same run (E). Each sag starts 100 us into a transient from the operating
 point, with 10 us edges, and the paused ramp goes to 1.3 V in 10 us, holds 700 us and goes on
@@ -429,34 +429,34 @@ divider's lvt diodes carry the least current and drain slowest.
      - sf_cold
    * - limit detector during the 1.2 V sag (V)
      - at least 1, where the limit is reached
-     - 1.28
+     - 1.20
      - 1.21
      - low, both loops regulate
-     - 1.22
+     - 1.20
    * - peak Vref after sags to 1.2 V and 1.4 V (%)
      - at most +3
-     - 0.00, 1.13
-     - -0.02, 1.15
-     - 1.57, 1.73
-     - 0.00, 0.00
+     - -0.00, 1.29
+     - 0.00, 1.29
+     - 1.86, 1.94
+     - 0.04, 0.05
    * - peak Vref after the paused ramp (%)
      - at most +3
-     - 2.30
-     - -0.02
-     - 1.94
-     - 0.00
+     - 2.63
+     - -0.00
+     - 2.22
+     - 0.04
    * - back within 1 % after sags to 1.2 V and 1.4 V (us)
      - at most 500
-     - 127, 15
-     - 110, 31
-     - 12, 20
-     - 114, 67
+     - 61, 21
+     - 119, 40
+     - 16, 23
+     - 130, 91
    * - back within 1 % after the paused ramp (us)
      - at most 500
-     - 45
-     - 121
-     - 20
-     - 69
+     - 54
+     - 105
+     - 24
+     - 138
    * - Vref error 2 ms after sags to 1.2 V and 1.4 V, and after the paused ramp (%)
      - at most 0.1
      - not judged
@@ -505,7 +505,7 @@ the 12 pF filter.
 
 A fast fall of the supply sets ready low after some 50 mV of the fall, before the lag of the
 mirror gates takes Vref out of its band. On a slow fall the headroom comparator sets it low some
-90 to 150 mV of supply before Vref leaves its band, whereas the limit detector alone would fire
+80 to 145 mV of supply before Vref leaves its band, whereas the limit detector alone would fire
 only after Vref had left it (design review, DR31). A step down within the operating range that
 is faster than about 10 mV/us also sets ready low, because Vref dips in such a step as well. A
 10 us step from 1.98 to 1.62 V at fast took Vref 1.11 % below its operating point, and ready was
@@ -530,41 +530,41 @@ descent starts at the operating point, lowers the supply at 1 mV/us to 1.0 V, ho
      - sf_cold
    * - lowest Vref while ready is high, every event bench and the descent (%)
      - at least -1
-     - -0.16
-     - -0.19
-     - -0.14
-     - -0.13
+     - -0.20
+     - -0.25
+     - -0.18
+     - -0.36
    * - ready rising after a start from a 10 us ramp, 0 C and 70 C (us)
      - at most 1000
-     - 478, 364
-     - 615, 459
-     - 369, 284
-     - 459, 342
+     - 504, 384
+     - 647, 483
+     - 391, 302
+     - 485, 362
    * - ready rising after pd falls, 0 C and 70 C (us)
      - at most 1000
-     - 470, 361
-     - 606, 456
-     - 362, 282
-     - 449, 339
+     - 495, 381
+     - 635, 479
+     - 383, 299
+     - 473, 358
    * - largest ready rising after a dip, a sag, the paused ramp and the pd events (us)
      - at most 1000
-     - 311, 248, 56, 441
-     - 420, 276, 279, 632
-     - 228, 45, 43, 296
-     - 322, 231, 191, 470
+     - 329, 203, 65, 463
+     - 442, 294, 278, 659
+     - 242, 52, 50, 313
+     - 340, 259, 264, 493
    * - supply on the descent at which ready falls, Vref first leaves 1 % below its operating
        point, and the limit detector fires (V)
      - none
-     - 1.427, 1.301, 1.231
-     - 1.471, 1.378, 1.310
-     - 1.355, 1.204, 1.103
-     - 1.536, 1.415, 1.367
+     - 1.418, 1.302, 1.227
+     - 1.462, 1.380, 1.307
+     - 1.347, 1.204, 1.098
+     - 1.527, 1.417, 1.364
    * - ready falling above Vref leaving its band, on the descent (mV)
      - at least 20
-     - 126
-     - 93
-     - 151
-     - 121
+     - 116
+     - 81
+     - 144
+     - 110
 
 On the way back up from the descent ready is high again before the supply reaches 1.62 V at
 every corner. The plot below shows ready at tt through a start from a 10 us ramp, a 400 us sag
@@ -610,7 +610,7 @@ cells are their extracted netlists.
 
 At every corner and both temperature ends the model bench also runs the whole reference from
 its operating point and prints the difference at the settled end (E and M, same run). The
-largest is 5.4 uV (slow, 0 C), and dV agrees within 2 uV everywhere.
+largest is 5.3 uV (slow, 0 C), and dV agrees within 2.2 uV everywhere.
 
 .. list-table::
    :header-rows: 1
@@ -641,8 +641,8 @@ largest is 5.4 uV (slow, 0 C), and dV agrees within 2 uV everywhere.
      - 131.613
      - 131.611
    * - fast, 0 C
-     - 599.33
-     - 599.33
+     - 599.32
+     - 599.32
      - 104.721
      - 104.719
    * - fast, 70 C
@@ -745,7 +745,8 @@ come from a copy of the cell for every fet, with 1 mV in series with its gate. B
      - 0.366 %
      - 0.36 %
 
-Noise at 1 kHz, term by term at tt (M), against 1.153 uV/rtHz from the noise bench (E). The
+Noise at 1 kHz, term by term at tt (M50), against 1.153 uV/rtHz from the noise bench on the same
+commit (1.128 uV/rtHz in the CI run above). The
 amplifiers', divider's and mirror units' densities come from block .noise runs with the
 resistor noise restored as in the noise bench. The resistors and the pnps' shot noise are
 computed. The model is 5 % under the bench.
@@ -782,12 +783,15 @@ Curves
 ------
 
 The curves of the transistors were drawn by ``python3 doc/plots.py`` from the CI run on commit
-78e9118: rejection, noise, start-up, the supply events and ready's timing. Vref over
+0a9c3d9, with every leaf extracted: rejection, noise, start-up, the supply events and ready's
+timing. Vref over
 temperature was drawn by ``make plots`` from the CI run on commit 59b7069 and the model records
 named beside it, and was not redrawn. It shows the block as it was then, with 2 pF on vref
 and without ready, which does not move Vref's settled value, and its transistor points were
 read 1.2 ms after a start, 66 uV under the settled value at tt and 0 C (design notes, Sign-off
-time). The mismatch histogram is from the 300-sample run named below it, drawn by ``python3 doc/plots.py``.
+time). The mismatch histogram is from the 300-sample run named below it, drawn by ``python3 doc/plots.py``,
+and was not redrawn for the run on 102cda1 with every leaf extracted (0.344 %, Records of the
+long runs), because the model's records that it draws beside the samples were not made again.
 
 Vref over temperature at each corner: the transistors (E) and the model, as simulated and with
 the resistors' coefficient (M).
@@ -834,16 +838,16 @@ Capacitance on vref sits outside both loops, so it does not bear on their stabil
 forms a pole with R3 (about 5 kHz with the 12 pF inside the block), which filters the output
 noise and the supply's steps and slows the output's settling after a disturbance. R3 times the
 load adds about 17 to 25 us to the start and the wake-up at slow for each picofarad above
-10 pF (design notes, Output filter). The recovery after a 5 us pd pulse at slow takes 470 us
-of its 500 us, and with 14 pF on vref it took more than 500 us in those runs, so the
-comparator's input and its route should add well under 2 pF.
+10 pF (design notes, Output filter). The recovery after a 5 us pd pulse at slow takes 485 us
+of its 500 us with every leaf extracted, and with 14 pF on vref it took more than 500 us in
+those runs, so the comparator's input and its route should add well under 1 pF.
 
-From a supply ramp of 10 us, Vref is within 1 % in at most 424 us (slow, 0 C), and it
-overshoots by at most 0.5 % while the VBE loop comes up. After pd falls it is within 1 % in at
-most 470 us, with at most 1.1 % of overshoot. A supervisor should ignore its comparator while
-ready is low, which lasts at most 632 us after the supply reaches 1.62 V or pd falls. After a
+From a supply ramp of 10 us, Vref is within 1 % in at most 437 us (slow, 0 C), and it
+overshoots by at most 0.7 % while the VBE loop comes up. After pd falls it is within 1 % in at
+most 485 us, with at most 1.0 % of overshoot. A supervisor should ignore its comparator while
+ready is low, which lasts at most 659 us after the supply reaches 1.62 V or pd falls. After a
 dip or a sag of the supply the start-up cell, the hold and the divider's equaliser run again as
-needed: Vref is back within 1 % in at most 261 us and within 0.022 % 2 ms later. A step of the
+needed: Vref is back within 1 % in at most 271 us and within 0.044 % 2 ms later. A step of the
 supply that both loops ride out reaches vref through the output filter, by up to 2.3 % for
 0.5 V in 10 us at tt, for some tens of microseconds.
 
@@ -973,15 +977,24 @@ nfet's replica (8) and the hold's string (26).
 Open items
 ----------
 
-Every row is met in the CI run on commit 78e9118, and one planted fault, ready_without_hold,
-stands in ``signoff/pending``, beside a note on the missed 0.4 % stretch of sigma/mean
-(Results). The fault drops the hold from ready's inputs, and no bench can catch it,
-because every hold empties the equaliser's timer, so the equaliser enable, also an input of
-ready, rises within about a microsecond of the hold and stays high until long after the hold
-has fallen.
+Every row of the specification is met in the CI run that the README names, with every leaf
+extracted from its layout. Three items of the project's own stand in ``signoff/pending``.
 
-The brown-out comparator, the layout of the whole block, a lower mismatch spread (the 0.4 %
-stretch) and headroom down to a 1.50 V supply are later steps.
+- The supply current with pd high at tt, averaged 0.5 to 1 ms after pd rises, is 1.04 nA
+  against its 1 nA. About half of it is the divider's timer copy charging count after pd, a
+  tail that the extracted capacitance lengthens. A pd switch on the copy brought it to
+  0.49 nA but moved an operating point of the VBE loop's stability bench, and is out again
+  (design notes, Layout). The planted fault that leaves out the pd switch on drive is judged
+  on this row and cannot be seen while the row misses, though it raises the same current to
+  over 100 nA.
+- The planted fault that drops the hold from ready's inputs is not caught, because every hold
+  empties the equaliser's timer, so the equaliser enable, also an input of ready, rises within
+  about a microsecond of the hold and stays high until long after the hold has fallen.
+- The block's outline is 0.187 mm2 against a goal of 0.15 mm2 (Drawn cells).
 
-A start from a 10 ms supply ramp, recorded outside CI on commit 59b7069, now meets its
-2 ms figures at tt, slow and fast (Records of the long runs).
+The brown-out comparator and headroom down to a 1.50 V supply are later steps, with a lower
+mismatch spread from a larger Q1 and error pair.
+
+A start from a 10 ms supply ramp, recorded outside CI on commit 59b7069, meets its 2 ms
+figures at tt, slow and fast (Records of the long runs); it was not run again with every leaf
+extracted.

@@ -671,6 +671,15 @@ over. At tt, at slow and in one mismatch sample its figures agreed within 1 uV w
 bench, in 80 % of the time. With that and the shared start-up runs, the CI run on 9f58249 took
 148 minutes.
 
+With every leaf extracted the CI run on 0a9c3d9 took 205 CPU minutes and an hour of wall time.
+Eight benches at once on the 8-thread machines here each ran half as slow again as four (one
+op run at tt took 62 to 66 s alone, 59 to 70 s four at a time, 83 to 88 s six at a time and 84
+to 103 s eight at a time), so signoff now runs four at a time, which cut the op bench from
+45.5 to 34.0 minutes. The extracted netlists roughly doubled the model_tc bench (5.4 to 10.7
+minutes), the planted faults now simulate their rows on extracted leaves at every corner (about
+70 minutes of runs), and the leaves' and the block's own configurations add about 25. The
+figure stands in signoff/pending.
+
 Layout
 ------
 
@@ -785,6 +794,19 @@ schematic no longer changed anything that was simulated, as happened earlier wit
 now draws the same error in the layout script too, so LVS still matches and the extraction
 carries it: the lower divider's well on vdd, the drive discharge gated from pd, the pd switch
 on drive with its gate on vss, and ready's hold and headroom inputs tied to vss.
+
+Against the CI run on 78e9118 (three leaves extracted), the CI run on 0a9c3d9 with every leaf
+extracted moved these figures by more than a tenth of their margins: the start-up at slow and
+0 C from 424 to 437 us (limit 500), the peak after a 1.4 V sag from +1.73 to +1.94 % and after
+the paused ramp from +2.30 to +2.63 % (limit +3 %), the recovery after a 5 us pd pulse at slow
+from 470 to 485 us (limit 500), the rejection at 100 kHz at fast from 40.4 to 40.2 dB (limit
+40), the divider error 500 us after a start from 0.44 to 0.85 mV at slow and 0 C (limit 1),
+the error and the divider error 2 ms after an event from 0.022 % and 0.13 mV to 0.044 % and
+0.27 mV (limits 0.1 % and 1 mV), the lowest Vref while ready is high from -0.19 to -0.36 %
+(limit -1 %), the descent margin from 93 to 81 mV (limit 20) and the standby current at tt
+from 0.91 to 1.04 nA (limit 1, now missed). Apart from the power-down bench's start from zero at tt, the
+two runs differ in the leaves drawn since, whose extracted capacitance replaced the schematics'
+wire-load estimates.
 
 Model
 -----

@@ -14,10 +14,10 @@ Crossings
 ---------
 
 ``make crossings`` ran op, psrr, stb_core, stb_vbe and startup at each crossing of the
-specification's ranges, on commit e877953. The stability and start-up benches run at 0 C and
-70 C at every crossing, and their two figures are given in that order. The start-up figure is
-the time to 1 % from a 10 us supply ramp, and ready's figure the time from the supply reaching
-1.62 V to ready rising.
+specification's ranges, on commit 71f71ce with every leaf extracted. The stability and start-up
+benches run at 0 C and 70 C at every crossing, and their two figures are given in that order.
+The start-up figure is the time to 1 % from a 10 us supply ramp, and ready's figure the time
+from the supply reaching 1.62 V to ready rising.
 
 .. list-table::
    :header-rows: 1
@@ -32,94 +32,96 @@ the time to 1 % from a 10 us supply ramp, and ready's figure the time from the s
      - start-up (us)
      - ready rising (us)
    * - ss, low R and C, 1.62 V, 0 C
-     - 599.83
-     - 1.488
-     - 58.1, 40.2
-     - 61.1, 61.1
+     - 600.03
+     - 1.503
+     - 57.3, 40.0
+     - 61.5, 61.5
      - 37.6, 38.9
-     - 72.5, 70.6
-     - 286.2, 184.3
-     - 376, 281
+     - 72.4, 70.6
+     - 305.7, 219.6
+     - 399, 299
    * - ff, low R and C, 1.62 V, 70 C
      - 598.32
-     - 1.650
-     - 68.3, 40.2
-     - no figure, 61.2
-     - no figure, 38.9
+     - 1.664
+     - 66.9, 40.0
+     - 61.6, 61.6
+     - 37.6, 38.9
      - 71.6, 69.0
-     - 239.0, 183.0
-     - 352, 264
+     - 250.3, 190.6
+     - 374, 281
    * - ff, high R and C, 1.62 V, 70 C
      - 598.10
-     - 1.224
-     - 65.8, 41.9
-     - no figure, 62.1
-     - no figure, 38.7
-     - 74.7, 72.3
-     - 428.7, 354.4
-     - 578, 433
+     - 1.235
+     - 64.3, 41.9
+     - 62.4, no figure
+     - 37.6, no figure
+     - 74.6, 72.1
+     - 438.6, 365.5
+     - 607, 456
    * - sf, 1.62 V, 0 C (the sf_cold corner of sign-off)
-     - 598.72
-     - 1.262
-     - 57.3, 41.4
-     - 61.5, 61.6
-     - 36.5, 38.5
-     - 74.6, 72.9
-     - 314.8, 236.6
-     - 459, 342
+     - 598.91
+     - 1.273
+     - 56.6, 41.3
+     - 62.0, no figure
+     - 36.5, no figure
+     - 74.5, 72.9
+     - 327.3, 245.3
+     - 485, 362
    * - fs, 1.62 V, 0 C
-     - 599.77
-     - 1.270
-     - 66.6, 41.5
-     - 61.6, 61.8
+     - 599.76
+     - 1.285
+     - 65.1, 41.3
+     - 62.1, 62.2
      - 38.1, 38.9
-     - 72.1, 70.1
-     - 338.7, 281.0
-     - 487, 365
+     - 72.0, 70.0
+     - 348.9, 288.4
+     - 514, 386
    * - sf, 1.98 V, 70 C
-     - 597.98
-     - 1.398
-     - 61.4, 41.6
-     - 61.1, 61.2
-     - 38.8, 39.3
-     - 74.2, 72.7
-     - 297.1, 226.5
-     - 478, 367
+     - 598.09
+     - 1.409
+     - 60.1, 41.5
+     - no figure, 61.7
+     - no figure, 39.3
+     - 74.1, 72.6
+     - 308.8, 234.6
+     - 504, 388
    * - fs, 1.98 V, 70 C
      - 598.19
-     - 1.418
-     - 67.7, 41.4
-     - 61.2, 61.4
+     - 1.432
+     - 66.0, 41.3
+     - 61.7, 61.9
      - 38.9, 39.4
-     - 71.8, 69.9
-     - 323.3, 272.4
-     - 509, 391
+     - 71.7, 69.7
+     - 332.2, 280.1
+     - 536, 413
    * - ss, high R and C, 1.62 V, 70 C
-     - 599.01
-     - 1.208
-     - 62.8, 42.1
-     - 61.9, 62.0
+     - 599.08
+     - 1.219
+     - 61.4, 42.0
+     - 62.3, 62.5
      - 37.6, 38.7
-     - 76.1, 74.3
-     - 424.0, 328.1
-     - 615, 459
+     - 75.9, 74.2
+     - 436.6, 336.8
+     - 647, 483
 
-Two runs failed. At ff with low R and C, 1.62 V and 0 C, the .op of the stb_core bench landed
-on a state with no core current (vref 41 uV, the equaliser on), so the bench gave neither phase
-margin nor loop gain there. The op and start-up benches, which start from a supply ramp, run
-normally at the same crossing, and the same bench at 70 C does too. On commit 52fe798, before
-gm_ready and the larger load, that .op found the running core, and it fails the same way on
-5b7e60a. At ff with high R and C, 1.62 V and 0 C, the stb_core run did not finish within its
-3 minutes, because this make crossings shared the 8 cores with a CI run and make mismatch,
-about 20 threads in all. The same bench on 5b7e60a, with fewer runs beside it, gave 61.9 deg and
-37.6 dB there.
+Three stb_core runs gave no figure, at ff with high R and C and 70 C, at sf, 1.62 V and 70 C
+and at sf, 1.98 V and 0 C. Each had not finished within the bench's 3 minutes then, because
+this make crossings ran eight benches at once; at sf, 1.62 V and 70 C the same bench took
+115 s in a sign-off run on f560f4f, where true gmin stepping finds each of its three operating
+points. The bench now has 6 minutes. Every other run meets its rows. The supply current of
+1.664 uA at ff with low R at 1.62 V and 70 C is above the 1.5 uA that the specification sets
+at tt, 1.8 V and 27 C only. The headroom margins stay at least 210 mV (vg above the error
+pair's source), 288 mV (VBE tail) and 226 mV (VBE output nfet), all at sf and 0 C, and vdiv is
+within 0.85 mV of ve1/2 500 us after every start, at ss with high R and C and 0 C. Through
+every start the lowest Vref while ready is high is 0.20 % below the operating point. The
+rejection at 100 kHz is 40.0 dB at both crossings with low R and C, where the output filter's
+R3 is lowest.
 
-Every other run meets its rows. The supply current of 1.650 uA at ff with low R at 1.62 V and
-70 C is above the 1.5 uA that the specification sets at tt, 1.8 V and 27 C only. The headroom
-margins stay at least 210 mV (vg above the error pair's source), 287 mV (VBE tail) and 228 mV
-(VBE output nfet), all at sf and 0 C, and vdiv is within 0.46 mV of ve1/2 500 us after every
-start. Through every start the lowest Vref while ready is high is 0.22 % below the operating
-point.
+The same target on 102cda1, whose divider had the pd switch on the timer copy, gave the same
+figures within a few hundredths except that the stb_vbe run at sf, 1.62 V and 70 C gave none:
+its operating point failed both kinds of gmin stepping, and source stepping ran past the
+bench's time-out to a state with the core off (design notes, Layout). With 3 benches at once,
+its stb_core runs all finished there.
 
 Mismatch
 --------

@@ -2,7 +2,7 @@
 
 gainmatch-reference is an untrimmed 0.6 V bandgap reference hard block on SKY130 (sky130A)
 for the always-on supervisor and sleep-mode rail of a power-management chip. It draws about
-1.32 uA from a 1.62 to 1.98 V supply and works from 0 to 70 C.
+1.33 uA from a 1.62 to 1.98 V supply and works from 0 to 70 C.
 
 It is a current-mode (Banba) reference whose core makes only the PTAT current, after the
 variability-aware design of F. Cucchi, S. Di Pascoli and G. Iannaccone, "Variability-aware
@@ -34,66 +34,69 @@ onto R2. Both currents sum into R3:
 
 ## Results
 
-The figures below come from the CI run (.ci/run in a clean clone) on commit 78e9118, whose
-`signoff run signoff/gainmatch.toml` ended SIGNOFF OPEN with every row met and only one planted
-fault, which no bench can catch, standing in `signoff/pending`. gm_core, gm_ota_err and
-gm_outmirror were extracted from their layouts (capacitance only) and the other cells simulated
-as schematics. Corners are tt (1.8 V, 27 C), slow (ss, high R and C, 1.62 V, 0 C), fast (ff,
-low R and C, 1.98 V, 70 C) and sf_cold (sf, 1.62 V, 0 C), the crossing with the lowest
-rejection. The mismatch row uses 30 fixed-seed samples at tt. The datasheet gives every figure
-at every corner.
+The figures below come from the CI run (.ci/run in a clean clone) on commit 0a9c3d9, whose
+`signoff run signoff/gainmatch.toml` ended SIGNOFF OPEN with every row of the specification met,
+and every leaf extracted from its layout (capacitance only). What stands in `signoff/pending`
+is listed below the tables. Corners are tt (1.8 V, 27 C), slow (ss, high R and C, 1.62 V, 0 C),
+fast (ff, low R and C, 1.98 V, 70 C) and sf_cold (sf, 1.62 V, 0 C), the crossing with the
+lowest rejection. The mismatch row uses 30 fixed-seed samples at tt. The datasheet gives every
+figure at every corner.
 
 | figure | limit | result | worst at | bench |
 |---|---|---|---|---|
-| Vref at tt | 594 to 606 mV | 599.97 mV | tt | op |
-| Vref at every corner | 582 to 618 mV | 598.36 to 599.97 mV | fast | op |
-| sigma/mean of Vref, 30 samples | at most 0.6 % | 0.407 % | tt | op |
+| Vref at tt | 594 to 606 mV | 599.99 mV | tt | op |
+| Vref at every corner | 582 to 618 mV | 598.36 to 600.14 mV | fast | op |
+| sigma/mean of Vref, 30 samples | at most 0.6 % | 0.391 % | tt | op |
 | box temperature coefficient at tt | at most 50 ppm/C | 29.1 ppm/C | tt | tc |
 | box temperature coefficient at every corner | at most 100 ppm/C | 30.7 ppm/C | slow | tc |
-| rejection at 100 Hz | at least 40 dB | 57.3 dB | sf_cold | psrr |
-| supply current at tt | at most 1.5 uA | 1.321 uA | tt | op |
-| start-up to 1 %, 0 and 70 C | at most 500 us | 424 us | slow, 0 C | startup |
-| error loop phase margin, 0 and 70 C | at least 50 deg | 60.8 deg | fast, 0 C | stb_core |
+| rejection at 100 Hz | at least 40 dB | 56.5 dB | slow | psrr |
+| supply current at tt | at most 1.5 uA | 1.333 uA | tt | op |
+| start-up to 1 %, 0 and 70 C | at most 500 us | 437 us | slow, 0 C | startup |
+| error loop phase margin, 0 and 70 C | at least 50 deg | 61.2 deg | fast, 0 C | stb_core |
 | VBE loop phase margin, 0 and 70 C | at least 50 deg | 68.8 deg | fast, 70 C | stb_vbe |
-| output noise at 1 kHz, tt | at most 3 uV/rtHz | 1.14 uV/rtHz | tt | noise |
+| output noise at 1 kHz, tt | at most 3 uV/rtHz | 1.13 uV/rtHz | tt | noise |
 | model against transistors, 0 and 70 C | at most 3 mV | 0.005 mV | slow, 0 C | model |
-| stretch: sigma/mean | at most 0.4 % | 0.407 % (missed) | tt | op |
-| stretch: rejection at 100 kHz | at least 20 dB | 40.4 dB | fast | psrr |
+| stretch: sigma/mean | at most 0.4 % | 0.391 % | tt | op |
+| stretch: rejection at 100 kHz | at least 20 dB | 40.2 dB | fast | psrr |
 
-The 30 samples drew new values when gm_ready and the larger load entered the netlist, because
-every added instance shifts the draws of the later ones; the reference without them gave
-0.374 % on 582b64f. `make mismatch` on e877953 gives 0.371 % over 300 samples (95 % interval 0.344 to
-0.404 %, Records of the long runs).
+The 30 samples drew new values once every leaf was extracted, because extraction reorders each
+leaf's devices and the kit draws mismatch per instance in netlist order. `make mismatch` on
+102cda1 gives 0.344 % over 300 samples with every leaf extracted (95 % interval 0.318 to
+0.374 %, Records of the long runs).
 
 Rows of the project's own on supply events, power-down and the reference-good output, same run:
 
 | figure | limit | result | worst at | bench |
 |---|---|---|---|---|
-| peak Vref after a 400 us sag to 1.2 or 1.4 V | at most +3 % | +1.73 % | fast, 1.4 V | supply_sag |
-| peak Vref after a ramp paused 700 us at 1.3 V | at most +3 % | +2.30 % | tt | supply_pause |
-| Vref back within 1 % after a sag or a paused ramp | at most 500 us | 127 us | tt, sag to 1.2 V | supply_sag, supply_pause |
-| peak Vref during a start from a 10 us ramp, 0 and 70 C | at most +10 % | +0.48 % | fast, 0 C | startup |
-| peak Vref after pd falls, and after the pd events | at most +10 % | +1.13 % | fast, pd pulse in a sag | powerdown, pd_events |
-| Vref within 1 % after pd falls, and after the pd events | at most 500 us | 470 us | slow, 5 us pd pulse | powerdown, pd_events |
-| Vref and vdiv error 2 ms after a sag, a paused ramp or a wake-up (slow, sf_cold) | at most 0.1 % and 1 mV | 0.022 % and 0.13 mV | slow | all three |
-| supply current with pd high, tt | at most 1 nA | 0.91 nA | tt | powerdown |
-| supply current with pd high, 0 and 70 C | at most 10 nA | 1.23 nA | fast, 70 C | powerdown |
-| lowest Vref while ready is high, every event bench and the descent | at least -1 % | -0.19 % | slow, descent | all event benches |
-| ready high after the supply reaches 1.62 V or pd falls | at most 1000 us | 632 us | slow, 5 us pd pulse | all event benches |
-| ready falling above the supply at which Vref leaves its band, on the descent | at least 20 mV | 93 mV | slow | supply_descent |
-| rejection at 100 kHz | at least 40 dB | 40.4 dB | fast | psrr |
+| peak Vref after a 400 us sag to 1.2 or 1.4 V | at most +3 % | +1.94 % | fast, 1.4 V | supply_sag |
+| peak Vref after a ramp paused 700 us at 1.3 V | at most +3 % | +2.63 % | tt | supply_pause |
+| Vref back within 1 % after a sag or a paused ramp | at most 500 us | 138 us | sf_cold, paused ramp | supply_sag, supply_pause |
+| peak Vref during a start from a 10 us ramp, 0 and 70 C | at most +10 % | +0.69 % | fast, 0 C | startup |
+| peak Vref after pd falls, and after the pd events | at most +10 % | +1.04 % | fast, pd pulse in a sag | powerdown, pd_events |
+| Vref within 1 % after pd falls, and after the pd events | at most 500 us | 485 us | slow, 5 us pd pulse | powerdown, pd_events |
+| Vref and vdiv error 2 ms after a sag, a paused ramp or a wake-up (slow, sf_cold) | at most 0.1 % and 1 mV | 0.044 % and 0.27 mV | sf_cold, wake-up at 0 C | all three |
+| supply current with pd high, tt | at most 1 nA | 1.04 nA (missed) | tt | powerdown |
+| supply current with pd high, 0 and 70 C | at most 10 nA | 1.37 nA | fast, 70 C | powerdown |
+| lowest Vref while ready is high, every event bench and the descent | at least -1 % | -0.36 % | sf_cold, dip to 0 V | all event benches |
+| ready high after the supply reaches 1.62 V or pd falls | at most 1000 us | 659 us | slow, 5 us pd pulse | all event benches |
+| ready falling above the supply at which Vref leaves its band, on the descent | at least 20 mV | 81 mV | slow | supply_descent |
+| rejection at 100 kHz | at least 40 dB | 40.2 dB | fast | psrr |
 | box temperature coefficient at tt, as simulated | at most 30 ppm/C | 29.1 ppm/C | tt | tc |
 | the model's box at tt with the resistors' coefficient | at most 30 ppm/C | 28.5 ppm/C | tt | model_tc |
 
-The rejection at 10 kHz is 32.7 to 33.4 dB at the four corners, and at 100 kHz 40.4 to
+The rejection at 10 kHz is 31.6 to 32.3 dB at the four corners, and at 100 kHz 40.2 to
 42.2 dB. The 12 pF output filter (gm_load) takes the 10 us supply steps that the lag of the
 mirror gates passes, which peaked at +6.50 % with 2 pF. The recovery after a 5 us pd pulse at
-slow keeps 30 us of margin and the rejection at 100 kHz at fast 0.4 dB, because a larger load
+slow keeps 15 us of margin and the rejection at 100 kHz at fast 0.2 dB, because a larger load
 gains rejection at the cost of that recovery (design notes, Output filter).
 
 ready is never high while Vref is more than 1 % below its operating point in any event bench
-at any corner. On a supply falling at 1 mV/us it falls 93 to 151 mV of supply before Vref leaves
+at any corner. On a supply falling at 1 mV/us it falls 81 to 144 mV of supply before Vref leaves
 its band, where the limit detector alone would fire only after Vref had left it.
+
+The standby current at tt is 1.04 nA against its 1 nA and stands in `signoff/pending`, with the
+planted fault that is judged on it (datasheet, Open items). The other items there are the
+planted fault that drops the hold from ready, which no bench can see, and the block's area.
 
 The model takes its parameters from block simulations at each corner and predicts what CI
 cannot afford to simulate: sigma/mean 0.366 % term by term on commit 50d3988, 1.10 uV/rtHz of
@@ -101,15 +104,24 @@ noise at 1 kHz against the bench's 1.14, and the box temperature coefficient onc
 resistors' own coefficient, which ngspice drops, is put back (28.5 ppm/C at tt, and 26.9 to
 32.8 ppm/C at the other corners).
 
-Each drawn cell passes DRC, LVS and the whole reference's Vref with that cell extracted in its
-own configuration. Rows of the project's own in signoff/gainmatch.toml also hold every headroom
+Each leaf passes DRC, LVS and the whole reference's Vref with that leaf extracted in its own
+configuration. gm_top, the block as placed, passes DRC, LVS and its LEF check, and
+signoff/gm_top.toml holds Vref, the supply current, the rejection at 100 Hz (at least 46 dB)
+and the start-up at every corner with the whole block extracted flat, the wiring between the
+leaves included; its outline of 0.187 mm2 is over its goal of 0.15 mm2 and stands in
+`signoff/pending`. Rows of the project's own in signoff/gainmatch.toml also hold every headroom
 margin, each loop's gain, the divider error after start-up, a rejection of at least 46 dB, the
 recovery from 50 us supply dips to 1.0, 0.5 and 0 V, and a limit detector that stays quiet
-after a normal start and fires in a 1.2 V sag. Of the six planted faults, five are caught: two
-in the divider, the drive discharge gated from pd, a missing pd switch on drive, and ready
-without the error loop's headroom comparator. The sixth, ready without the hold, cannot be seen
-at ready, because the hold empties the equaliser's timer and the equaliser enable, also an input
-of ready, covers every hold; it stands in `signoff/pending`. The layout fault is caught.
+after a normal start and fires in a 1.2 V sag. The standby current at tt misses its 1 nA by
+4 % with every leaf extracted and stands in `signoff/pending` (datasheet, Open items). Each
+planted fault in a drawn leaf changes its layout script and its schematic alike. Of the six
+circuit faults, four are caught: two in the divider, the drive discharge gated from pd, and
+ready without the error loop's headroom comparator. A missing pd switch on drive is judged on
+the standby current at tt, which misses on the clean block too. Ready without the hold cannot
+be seen at ready, because the hold empties the equaliser's timer and the equaliser enable,
+also an input of ready, covers every hold. Both stand in `signoff/pending`. The two layout
+faults, an open Q2 emitter in gm_core and vdiv dropped onto its shield in gm_top, are caught
+by LVS.
 
 ## Blocks
 
@@ -151,43 +163,38 @@ contain. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
 The block has no logic, so there is no logic flow to run and no Liberty view.
 SIGNOFF OPEN means that all that failed stands in `signoff/pending`. CI (.ci/run) installs
 the packages, runs `make test` and fails on SIGNOFF FAIL in any configuration, and prints the
-wall time and the CPU time of the whole job. The CI run named above took 1756 s of wall time
-and 10392 s (173 minutes) of user CPU time on 8 cores, over the 150 minutes that a machine
-with 2 cores can give CI. The CI run on 9f58249, with the op bench's longer steps and the shared
-start-up runs below, took 1450 s and 8905 s (148 minutes). The same benches ran about a third slower in it
-than in a whole sign-off run here two hours earlier, whose rows took 111 CPU minutes against
-146.5; the op bench alone took 33.8 minutes there and 45.5 here. A later CI run on 6bdcd90,
-which shared the machine with make mismatch and make crossings, passed in 3962 s and 194 CPU
-minutes. The CPU time of each bench in
-the CI run, summed over its runs (`python3 doc/bench_times.py` on the run's folder; each
-ngspice run is one thread):
+wall time and the CPU time of the whole job. signoff runs four benches at a time. The CI run
+named above took 3616 s of wall time and 12316 s (205 minutes) of user CPU time on 8 cores,
+over the 150 minutes that a machine with 2 cores can give CI and twice the 30 minutes of wall
+time that CI should take; both stand in `signoff/pending`. The earlier CI run on 9f58249, with
+three leaves extracted and eight benches at a time, took 1450 s and 8905 s (148 minutes). The
+time of each bench in the run named above, summed over its runs (`python3 doc/bench_times.py`
+on the run's folder; each ngspice run is one thread, and four shared the machine):
 
-| bench | runs | CPU minutes | slowest run (minutes) |
+| bench | runs | minutes | slowest run (minutes) |
 |---|---|---|---|
-| op | 34 | 45.5 | 1.54 |
-| pd_events | 12 | 14.2 | 1.65 |
-| supply_dip | 12 | 13.0 | 1.30 |
-| startup | 12 | 12.7 | 1.37 |
-| powerdown | 9 | 11.6 | 1.61 |
-| supply_sag | 8 | 9.8 | 2.07 |
-| supply_descent | 4 | 9.8 | 3.13 |
-| tc | 4 | 9.7 | 2.89 |
-| supply_pause | 4 | 5.6 | 1.96 |
-| model_tc | 4 | 5.4 | 1.42 |
-| model | 8 | 3.8 | 1.16 |
-| stb_core | 8 | 2.5 | 0.70 |
-| stb_vbe | 8 | 1.6 | 0.32 |
-| psrr | 4 | 1.1 | 0.75 |
+| op | 34 | 34.0 | 1.29 |
+| pd_events | 12 | 14.9 | 1.84 |
+| tc | 4 | 13.8 | 6.46 |
+| powerdown | 9 | 13.6 | 1.90 |
+| supply_dip | 12 | 13.0 | 1.36 |
+| startup | 10 | 10.7 | 1.23 |
+| model_tc | 4 | 10.7 | 3.10 |
+| supply_sag | 8 | 9.5 | 2.13 |
+| supply_descent | 4 | 9.3 | 2.41 |
+| supply_pause | 4 | 5.3 | 1.99 |
+| stb_core | 8 | 4.7 | 1.95 |
+| model | 8 | 4.6 | 0.79 |
+| stb_vbe | 8 | 3.8 | 2.01 |
+| psrr | 4 | 1.4 | 0.55 |
 | noise | 1 | 0.2 | 0.23 |
-| all | 132 | 146.5 | |
+| all | 130 | 149.6 | |
 
-The six planted faults took about 20 CPU minutes more, and the three drawn cells' own
-configurations about 3. Since that run the op bench allows steps of up to 10 us once the start
-is over (the same figures within 1 uV, in 80 % of the time), the descent ends 1.05 ms after
-the supply is back, and the start-up limit rows at slow and sf_cold share the 0 C runs. Each
-bench's time-out in signoff/gainmatch.toml is at least three times its slowest run there, and
-the drawn cells' Vref bench has 10 minutes against its slowest run of 111 s on 582b64f
-(gm_ota_err at slow, whose .op needs true gmin stepping).
+The planted faults of signoff/gainmatch.toml took about 70 minutes of runs more, the nine
+leaves' own configurations 11 and gm_top's 14. Each bench's time-out is at least three times
+its slowest run in that CI run: tc has 20 minutes, model_tc 10, the stability benches 6 and 7,
+and gm_top's rejection bench 5 (its slowest run took 91 s). The drawn cells' Vref bench has 10
+minutes against its slowest run of 146 s (gm_top at slow).
 
 `make bench BENCH=tc CORNER=slow` runs one bench at one corner while designing, and `make
 layout` writes build/layout/CELL.gds for each leaf, then the block's build/layout/gm_top.gds
