@@ -24,8 +24,8 @@ pytest:
 
 # the last line of a run is its verdict, and only SIGNOFF PASS is signed off
 # every configuration in signoff/; a SIGNOFF FAIL in any of them fails the target
-# Four runs at a time. Eight on the 8-thread machines here each ran half as slow
-# again as four, so they took half as much CPU time again to save a quarter of the wall time.
+# four runs at a time, because eight on the 8-thread machines here each ran half as slow
+# again as four and took half as much CPU time again to save a quarter of the wall time
 SIGNOFF_JOBS ?= 4
 
 signoff:
