@@ -559,7 +559,7 @@ def header_at(header, folder, temperature):
 
 
 def box(folder, header, netlist, vdd, kit):
-    """Vref over temperature as simulated and with the resistors' coefficient (V)."""
+    """Vref over temperature as simulated and with the resistors' coefficient on R1, R2 and R3 (V)."""
     simulated, predicted = [], []
     for temperature in BOX_TEMPERATURES:
         subfolder = folder / f"temp_{temperature}"

@@ -105,7 +105,13 @@ Results
 -------
 
 Every transistor figure below comes from ``signoff run signoff/gainmatch.toml`` in the CI run
-on commit 0a9c3d9, with every leaf extracted from its layout (capacitance only, marked E).
+on commit 0a9c3d9, with every leaf extracted from its layout (capacitance only, marked E). Each
+leaf is extracted on its own and joined by the schematic of gm_loop and gm_load, so the wiring
+between the leaves is left out. The block as placed, extracted flat with that wiring, is judged
+on Vref, the supply current, the 100 Hz rejection and the start-up only (Drawn cells). With its
+wiring it misses the 40 dB at 100 kHz (a row of the project's own) at tt and fast, and peaks
+over +3 % after the paused ramp at tt, so the event rows and the 100 kHz rows below are those
+of the leaves alone.
 Model figures (marked M) come from the model benches of the same run, or from
 ``make model`` on commit 50d3988 where marked M50, and figures marked R from the records of the
 long runs, which name their commits. The tc, model and psrr benches read the operating point,
@@ -136,14 +142,14 @@ time).
      - not run
      - not run
      - E, op; R; M50
-   * - box temperature coefficient, 0 to 70 C (ppm/C)
+   * - box temperature coefficient, 0 to 70 C, resistors flat as ngspice runs the kit (ppm/C)
      - 50 at tt, 100 elsewhere
      - 29.1
      - 30.7
      - 28.9
      - 24.3
      - E, tc
-   * - the same, with the resistors' coefficient (ppm/C)
+   * - the model's box with the coefficient on R1, R2 and R3 alone (ppm/C)
      - 30 at tt (own row), 100 elsewhere (own row)
      - 28.5
      - 26.9
@@ -220,7 +226,8 @@ values once every leaf was extracted, because extraction reorders each leaf's de
 kit draws mismatch per instance in netlist order. They give 0.391 %, which meets the 0.4 %
 stretch (0.407 % on commit 78e9118 with three leaves extracted). The 300-sample figure is from
 commit 102cda1 with every leaf extracted (R). The other crossings of the ranges were run once
-outside CI on commit 71f71ce (Records of the long runs, crossings).
+outside CI on commit 71f71ce (Records of the long runs, crossings). The model's box leaves out
+the coefficient of every other res_xhigh_po segment (The model).
 
 Rows of the project's own, same run (E):
 
@@ -486,9 +493,10 @@ The equaliser lets go after every start: its enable reads under 1 uV 800 us afte
 1.62 V at every corner. Where both loops regulate through the event (sags to 1.4 V, the sag to
 1.2 V at fast, the paused ramp at tt and fast), the peak is the 10 us supply step itself. It
 reaches vref through vg and vg2, which lag the supply by tens of millivolts, and through the
-drain junctions of M3 and M5 to their wells on vdd. R3 and the 12 pF output filter hold these
-peaks within +3 %, at most 2.30 % after the paused ramp at tt. With 2 pF on vref they reached
-6.50 % on commit 582b64f (design notes, Output filter).
+drain junctions of M3 and M5 to their wells on vdd. With the leaves alone, R3 and the 12 pF
+output filter hold these peaks to at most 2.63 %, after the paused ramp at tt. With 2 pF on
+vref they reached 6.50 % on commit 582b64f (design notes, Output filter). The block as placed
+peaks over +3 % after the paused ramp at tt (Results).
 
 Reference-good output
 ~~~~~~~~~~~~~~~~~~~~~
@@ -662,8 +670,10 @@ largest is 5.3 uV (slow, 0 C), and dV agrees within 2.2 uV everywhere.
      - 131.541
 
 ngspice drops the temperature coefficient of res_xhigh_po, so the transistors are judged as
-simulated. The model reads tc1 = -1.47e-3 - 5e-7 Rsheet and tc2 = 2.7e-6 (tnom 25 C) from the
-kit's card at each resistor corner, scales R1, R2 and R3 by it and solves again. The ratios
+simulated, with every resistor flat. The model reads tc1 = -1.47e-3 - 5e-7 Rsheet and
+tc2 = 2.7e-6 (tnom 25 C) from the kit's card at each resistor corner, scales R1, R2 and R3 by
+it and solves again. It leaves every other res_xhigh_po segment at its 25 C value, though each
+carries the same coefficient on silicon, so its box is not the block's. The ratios
 cancel it, but I1 grows faster than PTAT at 70 C, VEB1 rises with it, and the falling simulated
 curve turns into an arch (see the plot of Vref over temperature).
 
@@ -673,7 +683,7 @@ curve turns into an arch (see the plot of Vref over temperature).
    * - corner
      - as simulated, model (mV)
      - box (ppm/C)
-     - with the resistor coefficient, model (mV)
+     - with the coefficient on R1, R2 and R3, model (mV)
      - box (ppm/C)
    * - tt
      - 598.80 to 600.03
@@ -698,8 +708,10 @@ curve turns into an arch (see the plot of Vref over temperature).
 
 These come from the model_tc bench of the same run (M), which samples every 10 C as the tc
 bench does. As simulated, the model's boxes agree with the tc bench's within 0.1 ppm/C (29.1
-against 29.09 ppm/C at tt). The CTAT weight is centred between the simulated and the predicted
-silicon box at tt, and both are at most 30 ppm/C there.
+against 29.09 ppm/C at tt). The CTAT weight is centred between the box as simulated and the
+model's box with the coefficient on R1, R2 and R3 at tt, and both are at most 30 ppm/C there.
+With the coefficient on every segment the block's box at tt is over the project's own
+30 ppm/C, though within the specification's 50 ppm/C.
 
 Over the whole supply range (1.62 to 1.98 V in five steps) and 0 to 70 C in 5 C steps at tt, the
 model's Vref stays within 598.49 to 600.17 mV, and its supply slope at DC is 0.05 to
@@ -794,7 +806,7 @@ and was not redrawn for the run on 102cda1 with every leaf extracted (0.344 %, R
 long runs), because the model's records that it draws beside the samples were not made again.
 
 Vref over temperature at each corner: the transistors (E) and the model, as simulated and with
-the resistors' coefficient (M).
+the coefficient on R1, R2 and R3 alone (M).
 
 .. image:: vref_temperature.png
 
@@ -839,17 +851,18 @@ forms a pole with R3 (about 5 kHz with the 12 pF inside the block), which filter
 noise and the supply's steps and slows the output's settling after a disturbance. R3 times the
 load adds about 17 to 25 us to the start and the wake-up at slow for each picofarad above
 10 pF (design notes, Output filter). The recovery after a 5 us pd pulse at slow takes 485 us
-of its 500 us with every leaf extracted, and with 14 pF on vref it took more than 500 us in
+of its 500 us with each leaf extracted alone, and with 14 pF on vref it took more than 500 us in
 those runs, so the comparator's input and its route should add well under 1 pF.
 
-From a supply ramp of 10 us, Vref is within 1 % in at most 437 us (slow, 0 C), and it
+The figures of this paragraph are those of the leaves extracted alone (Results). From a
+supply ramp of 10 us, Vref is within 1 % in at most 437 us (slow, 0 C), and it
 overshoots by at most 0.7 % while the VBE loop comes up. After pd falls it is within 1 % in at
 most 485 us, with at most 1.0 % of overshoot. A supervisor should ignore its comparator while
 ready is low, which lasts at most 659 us after the supply reaches 1.62 V or pd falls. After a
 dip or a sag of the supply the start-up cell, the hold and the divider's equaliser run again as
 needed: Vref is back within 1 % in at most 271 us and within 0.044 % 2 ms later. A step of the
-supply that both loops ride out reaches vref through the output filter, by up to 2.3 % for
-0.5 V in 10 us at tt, for some tens of microseconds.
+supply that both loops ride out reaches vref through the output filter, by up to 2.63 % for
+0.5 V in 10 us at tt, for some tens of microseconds, and by over 3 % in the block as placed.
 
 The block should sit beside the supervisor's comparator, with vref as a short route over
 ground and away from switching nets. Because of the 2.6 MOhm source, 1 fF of coupling from a
@@ -940,7 +953,9 @@ vref leaves the block between the vss track below it and a vss shield above it.
 Each leaf passes DRC (KLayout deck and Magic), LVS and its own Vref row in its configuration of
 kind analog, and gm_top passes DRC, LVS, its LEF check and the rows of signoff/gm_top.toml with
 the whole block extracted flat, the wiring between the leaves included, in the CI run that the
-README names. The block's area is over its goal of 0.15 mm2 (Open items).
+README names. Those rows are Vref, the supply current, the 100 Hz rejection and the start-up;
+no event row and no 100 kHz row runs on the block as placed (Results). The block's area is over
+its goal of 0.15 mm2 (Open items).
 
 .. image:: layout_gm_top.png
 

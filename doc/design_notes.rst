@@ -63,10 +63,10 @@ and 28 ppm/C, falling with temperature, which leaves room for the resistor coeff
 ngspice omits.
 
 With gm_core, gm_ota_err and gm_outmirror extracted, that pair gave 38 ppm/C as simulated at
-typical, and the model put the silicon box at 19 ppm/C once the kit's resistor coefficient was
-restored. The model's curves at typical, re-solved with R2 and R3 scaled, placed both boxes near
-28 ppm/C with R2 0.95 % and R3 0.54 % larger. R2 is now 13.617 segments and R3 13.271 (short
-segments of 83.3 and 36.59 um), and Vref at typical is 599.97 mV. The transistor figures come
+typical, and the model put its box at 19 ppm/C once the kit's resistor coefficient was
+restored on R1, R2 and R3. The model's curves at typical, re-solved with R2 and R3 scaled,
+placed both boxes near 28 ppm/C with R2 0.95 % and R3 0.54 % larger. R2 is now 13.617 segments
+and R3 13.271 (short segments of 83.3 and 36.59 um), and Vref at typical is 599.97 mV. The transistor figures come
 from the tc bench and the model's from the model_tc bench, both ``signoff sim`` runs on the
 extracted cells:
 
@@ -76,7 +76,7 @@ extracted cells:
    * - corner
      - tc bench (ppm/C)
      - model as simulated (ppm/C)
-     - model with the resistor coefficient (ppm/C)
+     - model with the coefficient on R1, R2 and R3 (ppm/C)
    * - tt
      - 28.7
      - 29.1
@@ -94,8 +94,9 @@ extracted cells:
      - 24.3
      - 32.9
 
-The 30 ppm/C rows hold at typical only, and the predicted silicon box at sf_cold is
-32.9 ppm/C.
+The 30 ppm/C rows hold at typical only, and the model's box with the coefficient at sf_cold is
+32.9 ppm/C. The model leaves the block's other res_xhigh_po segments flat, so its box is not
+the block's.
 
 At slow and 30 C, and at sf_cold and 40 C, one point of the VBE amplifier's 10 mV servo sweep
 landed on a false root (the input at -15 V and at 0.86 V), so the model refused the curve. The
@@ -177,7 +178,7 @@ remaining divider error (0.3 mV on vdiv at 700 us) and read 0.087 %. The dip ben
 against the .op, which the start before the dip must reach within 0.2 %.
 
 Sags, paused ramps and power-down
---------------------------------
+---------------------------------
 
 A sag that left the core running (1.2 V for 200 us at slow) put the VBE loop at its limit
 without firing the kick. The amplifier's output wound up on its 10 pF, and when the supply

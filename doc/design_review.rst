@@ -9,8 +9,8 @@ supply events and crossings on it, added DR12 to DR17. A review of the signed-of
 core drawn added DR18 to DR21 and DR27 to DR28, and a review of the plan for the sags, paused
 ramps and power-down added DR22 to DR26, and a review of the landed power-down and hold circuit,
 which simulated sags, a paused ramp and a slow descent on it, added DR29 to DR31. Drawing the
-whole block added DR32 to DR35, each found in the run that its row names. Every finding below
-was accepted.
+whole block added DR32 to DR35, each found in the run that its row names, and a reading of the
+documents added DR36. Every finding below was accepted.
 
 The last column names the bench, test or run that covers each finding, with its result. Unless
 a row names another run, the figures of DR1 to DR17 come from ``signoff run
@@ -86,7 +86,7 @@ with the three drawn cells extracted.
        milliseconds.
    * - DR7
      - The model would use the wrong resistor temperature coefficient (-1.47e-3/K instead of
-       -2.47e-3/K at 2 kOhm/sq) and misplace the predicted silicon figure.
+       -2.47e-3/K at 2 kOhm/sq) and misplace its figure with the coefficient.
      - serious
      - Coefficients read from the kit's card at each resistor corner. The CTAT weight is
        centred between the simulated and predicted figures.
@@ -334,3 +334,9 @@ with the three drawn cells extracted.
      - None yet. The short leaves must be redrawn to fill their row, or the 12 pF must sit over
        a resistor array.
      - The area row of signoff/gm_top.toml, listed in signoff/pending.
+   * - DR36
+     - The documents gave the leaves' event and 100 kHz figures, and the model's box with R1, R2
+       and R3's coefficient, as the block's.
+     - minor
+     - Each such figure names whose it is.
+     - None: documents only.

@@ -253,7 +253,8 @@ The model over temperature, supply and mismatch
 
 ``make model`` ran the model's block simulations on commit 50d3988, with the three drawn
 cells extracted, and printed these figures (model only, no whole-circuit run). Vref over
-0 to 70 C in 5 C steps, as simulated and with the resistors' coefficient of the kit's card:
+0 to 70 C in 5 C steps, as simulated and with the resistors' coefficient of the kit's card on
+R1, R2 and R3 alone:
 
 .. list-table::
    :header-rows: 1

@@ -22,7 +22,9 @@ Every parameter comes from a block simulation at the same corner and temperature
 the two offsets and the mirror ratios are read where the solution puts vg, vg2 and the
 currents. ngspice drops the temperature coefficient of res_xhigh_po, so each simulated
 resistance is its 25 C value. silicon() scales R1, R2 and R3 by the coefficient of the
-kit's card and solves again: the ratios cancel it, but I1 moves and VEB1 with it.
+kit's card and solves again: the ratios cancel it, but I1 moves and VEB1 with it. The
+block's other res_xhigh_po segments keep their 25 C value, so this is not the block's
+curve on silicon.
 
 Mismatch enters through the Errors below, one field for each independent draw of the
 kit (a pnp's saturation current, a mirror unit's current, a resistor string, an
@@ -338,7 +340,7 @@ def _bracket(function, low, high, label, points=60):
 
 
 def silicon(blocks, tc1, tc2, tnom=25.0):
-    """The solution with the resistors' temperature coefficient put back."""
+    """The solution with the kit's temperature coefficient put back on R1, R2 and R3 alone."""
     return solve(blocks, scale=resistor_scale(blocks.temperature, tc1, tc2, tnom))
 
 

@@ -36,19 +36,21 @@ onto R2. Both currents sum into R3:
 
 The figures below come from the CI run (.ci/run in a clean clone) on commit 0a9c3d9, whose
 `signoff run signoff/gainmatch.toml` ended SIGNOFF OPEN with every row of the specification met,
-and every leaf extracted from its layout (capacitance only). What stands in `signoff/pending`
-is listed below the tables. Corners are tt (1.8 V, 27 C), slow (ss, high R and C, 1.62 V, 0 C),
-fast (ff, low R and C, 1.98 V, 70 C) and sf_cold (sf, 1.62 V, 0 C), the crossing with the
-lowest rejection. The mismatch row uses 30 fixed-seed samples at tt. The datasheet gives every
-figure at every corner.
+and every leaf extracted from its layout (capacitance only). In that configuration each leaf
+is extracted on its own and joined by the schematic of gm_loop and gm_load, so the wiring
+between the leaves is left out; the block as placed is judged on fewer rows (below). What
+stands in `signoff/pending` is listed below the tables. Corners are tt (1.8 V, 27 C), slow
+(ss, high R and C, 1.62 V, 0 C), fast (ff, low R and C, 1.98 V, 70 C) and sf_cold (sf, 1.62 V,
+0 C), the crossing with the lowest rejection. The mismatch row uses 30 fixed-seed samples at
+tt. The datasheet gives every figure at every corner.
 
 | figure | limit | result | worst at | bench |
 |---|---|---|---|---|
 | Vref at tt | 594 to 606 mV | 599.99 mV | tt | op |
 | Vref at every corner | 582 to 618 mV | 598.36 to 600.14 mV | fast | op |
 | sigma/mean of Vref, 30 samples | at most 0.6 % | 0.391 % | tt | op |
-| box temperature coefficient at tt | at most 50 ppm/C | 29.1 ppm/C | tt | tc |
-| box temperature coefficient at every corner | at most 100 ppm/C | 30.7 ppm/C | slow | tc |
+| box temperature coefficient at tt, resistors flat as ngspice runs the kit | at most 50 ppm/C | 29.1 ppm/C | tt | tc |
+| box temperature coefficient at every corner, resistors flat | at most 100 ppm/C | 30.7 ppm/C | slow | tc |
 | rejection at 100 Hz | at least 40 dB | 56.5 dB | slow | psrr |
 | supply current at tt | at most 1.5 uA | 1.333 uA | tt | op |
 | start-up to 1 %, 0 and 70 C | at most 500 us | 437 us | slow, 0 C | startup |
@@ -64,7 +66,8 @@ leaf's devices and the kit draws mismatch per instance in netlist order. `make m
 102cda1 gives 0.344 % over 300 samples with every leaf extracted (95 % interval 0.318 to
 0.374 %, Records of the long runs).
 
-Rows of the project's own on supply events, power-down and the reference-good output, same run:
+Rows of the project's own on supply events, power-down and the reference-good output, same run,
+with the leaves extracted alone and without the block's wiring:
 
 | figure | limit | result | worst at | bench |
 |---|---|---|---|---|
@@ -81,14 +84,19 @@ Rows of the project's own on supply events, power-down and the reference-good ou
 | ready high after the supply reaches 1.62 V or pd falls | at most 1000 us | 659 us | slow, 5 us pd pulse | all event benches |
 | ready falling above the supply at which Vref leaves its band, on the descent | at least 20 mV | 81 mV | slow | supply_descent |
 | rejection at 100 kHz | at least 40 dB | 40.2 dB | fast | psrr |
-| box temperature coefficient at tt, as simulated | at most 30 ppm/C | 29.1 ppm/C | tt | tc |
-| the model's box at tt with the resistors' coefficient | at most 30 ppm/C | 28.5 ppm/C | tt | model_tc |
+| box temperature coefficient at tt, resistors flat | at most 30 ppm/C | 29.1 ppm/C | tt | tc |
+| the model's box at tt with the coefficient on R1, R2 and R3 alone | at most 30 ppm/C | 28.5 ppm/C | tt | model_tc |
 
-The rejection at 10 kHz is 31.6 to 32.3 dB at the four corners, and at 100 kHz 40.2 to
-42.2 dB. The 12 pF output filter (gm_load) takes the 10 us supply steps that the lag of the
-mirror gates passes, which peaked at +6.50 % with 2 pF. The recovery after a 5 us pd pulse at
-slow keeps 15 us of margin and the rejection at 100 kHz at fast 0.2 dB, because a larger load
-gains rejection at the cost of that recovery (design notes, Output filter).
+With the leaves extracted alone, the rejection at 10 kHz is 31.6 to 32.3 dB at the four
+corners, and at 100 kHz 40.2 to 42.2 dB. The 12 pF output filter (gm_load) takes the 10 us
+supply steps that the lag of the mirror gates passes, which peaked at +6.50 % with 2 pF. The
+recovery after a 5 us pd pulse at slow keeps 15 us of margin, and a larger load would gain
+rejection at the cost of that recovery (design notes, Output filter).
+
+The event rows and the 100 kHz rejection hold for the leaves alone, not for the block as
+placed. With the wiring between the leaves, gm_top misses the 40 dB at 100 kHz at tt and fast,
+and its peak after the paused ramp at tt is over +3 %. signoff/gm_top.toml does not run these
+rows.
 
 ready is never high while Vref is more than 1 % below its operating point in any event bench
 at any corner. On a supply falling at 1 mV/us it falls 81 to 144 mV of supply before Vref leaves
@@ -100,16 +108,18 @@ planted fault that drops the hold from ready, which no bench can see, and the bl
 
 The model takes its parameters from block simulations at each corner and predicts what CI
 cannot afford to simulate: sigma/mean 0.366 % term by term on commit 50d3988, 1.10 uV/rtHz of
-noise at 1 kHz against the bench's 1.14, and the box temperature coefficient once the
-resistors' own coefficient, which ngspice drops, is put back (28.5 ppm/C at tt, and 26.9 to
-32.8 ppm/C at the other corners).
+noise at 1 kHz against the bench's 1.14, and the box temperature coefficient with the kit's
+resistor coefficient, which ngspice drops, put back on R1, R2 and R3 alone (28.5 ppm/C at tt,
+and 26.9 to 32.8 ppm/C at the other corners). That is not the block's box: every other
+res_xhigh_po segment carries the same coefficient, and with it on every segment the block's
+box at tt is over the project's own 30 ppm/C, though within the specification's 50 ppm/C.
 
 Each leaf passes DRC, LVS and the whole reference's Vref with that leaf extracted in its own
 configuration. gm_top, the block as placed, passes DRC, LVS and its LEF check, and
 signoff/gm_top.toml holds Vref, the supply current, the rejection at 100 Hz (at least 46 dB)
 and the start-up at every corner with the whole block extracted flat, the wiring between the
-leaves included; its outline of 0.187 mm2 is over its goal of 0.15 mm2 and stands in
-`signoff/pending`. Rows of the project's own in signoff/gainmatch.toml also hold every headroom
+leaves included, and no other row; its outline of 0.187 mm2 is over its goal of 0.15 mm2 and
+stands in `signoff/pending`. Rows of the project's own in signoff/gainmatch.toml also hold every headroom
 margin, each loop's gain, the divider error after start-up, a rejection of at least 46 dB, the
 recovery from 50 us supply dips to 1.0, 0.5 and 0 V, and a limit detector that stays quiet
 after a normal start and fires in a 1.2 V sag. The standby current at tt misses its 1 nA by
