@@ -109,9 +109,10 @@ on commit 0a9c3d9, with every leaf extracted from its layout (capacitance only, 
 leaf is extracted on its own and joined by the schematic of gm_loop and gm_load, so the wiring
 between the leaves is left out. The block as placed, extracted flat with that wiring, is judged
 on Vref, the supply current, the 100 Hz rejection and the start-up only (Drawn cells). With its
-wiring it misses the 40 dB at 100 kHz (a row of the project's own) at tt and fast, and peaks
-over +3 % after the paused ramp at tt, so the event rows and the 100 kHz rows below are those
-of the leaves alone.
+wiring its rejection at 100 kHz is 39.9, 41.0, 38.2 and 39.7 dB at tt, slow, fast and sf_cold,
+under the 40 dB of the project's own row at three corners (printed, not judged, by
+signoff/gm_top.toml in the CI run on a50f86a), and it peaks over +3 % after the paused ramp at
+tt. The event rows and the 100 kHz rows below are those of the leaves alone.
 Model figures (marked M) come from the model benches of the same run, or from
 ``make model`` on commit 50d3988 where marked M50, and figures marked R from the records of the
 long runs, which name their commits. The tc, model and psrr benches read the operating point,

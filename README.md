@@ -94,9 +94,11 @@ recovery after a 5 us pd pulse at slow keeps 15 us of margin, and a larger load 
 rejection at the cost of that recovery (design notes, Output filter).
 
 The event rows and the 100 kHz rejection hold for the leaves alone, not for the block as
-placed. With the wiring between the leaves, gm_top misses the 40 dB at 100 kHz at tt and fast,
-and its peak after the paused ramp at tt is over +3 %. signoff/gm_top.toml does not run these
-rows.
+placed. With the wiring between the leaves, gm_top's rejection at 100 kHz is 39.9, 41.0, 38.2
+and 39.7 dB at tt, slow, fast and sf_cold (the CI run on a50f86a, whose signoff/gm_top.toml
+prints it but does not judge it), under the 40 dB at three corners and over the
+specification's stretch of 20 dB. Its peak after the paused ramp at tt is over +3 %.
+signoff/gm_top.toml runs no event bench.
 
 ready is never high while Vref is more than 1 % below its operating point in any event bench
 at any corner. On a supply falling at 1 mV/us it falls 81 to 144 mV of supply before Vref leaves
@@ -176,7 +178,8 @@ the packages, runs `make test` and fails on SIGNOFF FAIL in any configuration, a
 wall time and the CPU time of the whole job. signoff runs four benches at a time. The CI run
 named above took 3616 s of wall time and 12316 s (205 minutes) of user CPU time on 8 cores,
 over the 150 minutes that a machine with 2 cores can give CI and twice the 30 minutes of wall
-time that CI should take; both stand in `signoff/pending`. The earlier CI run on 9f58249, with
+time that CI should take; both stand in `signoff/pending`. The CI run on a50f86a, which
+changed documents only, took 3893 s and 13029 s (217 minutes). The earlier CI run on 9f58249, with
 three leaves extracted and eight benches at a time, took 1450 s and 8905 s (148 minutes). The
 time of each bench in the run named above, summed over its runs (`python3 doc/bench_times.py`
 on the run's folder; each ngspice run is one thread, and four shared the machine):
