@@ -95,9 +95,9 @@ rejection at the cost of that recovery (design notes, Output filter).
 
 The event rows and the 100 kHz rejection hold for the leaves alone, not for the block as
 placed. With the wiring between the leaves, gm_top's rejection at 100 kHz is 39.9, 41.0, 38.2
-and 39.7 dB at tt, slow, fast and sf_cold (the CI run on a50f86a, whose signoff/gm_top.toml
-prints it but does not judge it), under the 40 dB at three corners and over the
-specification's stretch of 20 dB. Its peak after the paused ramp at tt is over +3 %.
+and 39.7 dB at tt, slow, fast and sf_cold (printed, not judged, by signoff/gm_top.toml in the
+CI run on a50f86a), under the 40 dB at three corners and over the specification's stretch of
+20 dB. Its peak after the paused ramp at tt is over +3 %.
 signoff/gm_top.toml runs no event bench.
 
 ready is never high while Vref is more than 1 % below its operating point in any event bench
