@@ -107,8 +107,8 @@ Results
 Every transistor figure below comes from ``signoff run signoff/gainmatch.toml`` in the CI run
 on commit 0a9c3d9, with every leaf extracted from its layout (capacitance only, marked E). Each
 leaf is extracted on its own and joined by the schematic of gm_loop and gm_load, so the wiring
-between the leaves is left out. The block as placed, extracted flat with that wiring, is judged
-on Vref, the supply current, the 100 Hz rejection and the start-up only (Drawn cells). With its
+between the leaves is left out. The block as placed, extracted flat with that wiring, is
+simulated for Vref, the supply current, the 100 Hz rejection and the start-up only (Drawn cells). With its
 wiring its rejection at 100 kHz is 39.9, 41.0, 38.2 and 39.7 dB at tt, slow, fast and sf_cold,
 under the 40 dB of the project's own row at three corners (printed, not judged, by
 signoff/gm_top.toml in the CI run on a50f86a), and it peaks over +3 % after the paused ramp at
@@ -954,8 +954,8 @@ vref leaves the block between the vss track below it and a vss shield above it.
 Each leaf passes DRC (KLayout deck and Magic), LVS and its own Vref row in its configuration of
 kind analog, and gm_top passes DRC, LVS, its LEF check and the rows of signoff/gm_top.toml with
 the whole block extracted flat, the wiring between the leaves included, in the CI run that the
-README names. Those rows are Vref, the supply current, the 100 Hz rejection and the start-up;
-no event row and no 100 kHz row runs on the block as placed (Results). The block's area is over
+README names. Its simulated rows are Vref, the supply current, the 100 Hz rejection and the
+start-up; no event row and no 100 kHz row runs on the block as placed (Results). The block's area is over
 its goal of 0.15 mm2 (Open items).
 
 .. image:: layout_gm_top.png

@@ -97,8 +97,8 @@ The event rows and the 100 kHz rejection hold for the leaves alone, not for the 
 placed. With the wiring between the leaves, gm_top's rejection at 100 kHz is 39.9, 41.0, 38.2
 and 39.7 dB at tt, slow, fast and sf_cold (printed, not judged, by signoff/gm_top.toml in the
 CI run on a50f86a), under the 40 dB at three corners and over the specification's stretch of
-20 dB. Its peak after the paused ramp at tt is over +3 %.
-signoff/gm_top.toml runs no event bench.
+20 dB. Its peak after the paused ramp at tt is over +3 %. signoff/gm_top.toml runs no event
+bench.
 
 ready is never high while Vref is more than 1 % below its operating point in any event bench
 at any corner. On a supply falling at 1 mV/us it falls 81 to 144 mV of supply before Vref leaves
@@ -120,9 +120,10 @@ Each leaf passes DRC, LVS and the whole reference's Vref with that leaf extracte
 configuration. gm_top, the block as placed, passes DRC, LVS and its LEF check, and
 signoff/gm_top.toml holds Vref, the supply current, the rejection at 100 Hz (at least 46 dB)
 and the start-up at every corner with the whole block extracted flat, the wiring between the
-leaves included, and no other row; its outline of 0.187 mm2 is over its goal of 0.15 mm2 and
-stands in `signoff/pending`. Rows of the project's own in signoff/gainmatch.toml also hold every headroom
-margin, each loop's gain, the divider error after start-up, a rejection of at least 46 dB, the
+leaves included, and no other simulated row; its outline of 0.187 mm2 is over its goal of
+0.15 mm2 and stands in `signoff/pending`. Rows of the project's own in signoff/gainmatch.toml
+also hold every headroom margin, each loop's gain, the divider error after start-up, a
+rejection of at least 46 dB, the
 recovery from 50 us supply dips to 1.0, 0.5 and 0 V, and a limit detector that stays quiet
 after a normal start and fires in a 1.2 V sag. The standby current at tt misses its 1 nA by
 4 % with every leaf extracted and stands in `signoff/pending` (datasheet, Open items). Each
@@ -179,8 +180,8 @@ wall time and the CPU time of the whole job. signoff runs four benches at a time
 named above took 3616 s of wall time and 12316 s (205 minutes) of user CPU time on 8 cores,
 over the 150 minutes that a machine with 2 cores can give CI and twice the 30 minutes of wall
 time that CI should take; both stand in `signoff/pending`. The CI run on a50f86a, which
-changed documents only, took 3893 s and 13029 s (217 minutes). The earlier CI run on 9f58249, with
-three leaves extracted and eight benches at a time, took 1450 s and 8905 s (148 minutes). The
+changed documents only, took 3893 s and 13029 s (217 minutes). The earlier CI run on 9f58249,
+with three leaves extracted and eight benches at a time, took 1450 s and 8905 s (148 minutes). The
 time of each bench in the run named above, summed over its runs (`python3 doc/bench_times.py`
 on the run's folder; each ngspice run is one thread, and four shared the machine):
 
